@@ -1,0 +1,44 @@
+level-dependent gain at f0
+
+.include $ROOT/benches/channel.spice
+
+* settle pulse at power-up, then the tone from 1 ms on
+vsettle settle 0 dc {vdd} pwl(0 {vdd} 0.5m {vdd} 0.51m 0)
+vamplitude amplitude 0 0.0025
+vfrequency frequency 0 1000
+bsignal tone 0 v = 0.9 + v(amplitude) * sin(2 * pi * v(frequency) * max(time - 1m, 0))
+
+* AC stimulus in series with the tone
+vsignal signal tone dc 0 ac 1
+
+.control
+set num_threads=1
+.include $ROOT/benches/trim.ctl
+
+* find f0 with the gates released
+alter vsettle dc=0
+ac dec 200 100 10k
+let gain_db = vdb(out)
+meas ac peak_db max gain_db
+let edge_db = peak_db - 3
+meas ac low_hz when gain_db=edge_db rise=1
+meas ac high_hz when gain_db=edge_db fall=1
+let f0_hz = sqrt(low_hz * high_hz)
+echo "f0_hz = $&f0_hz"
+alter vfrequency dc=$&f0_hz
+
+* run 40 periods at each level
+let step = 1 / f0_hz / 256
+let stop = 1m + 40 / f0_hz
+set step = "$&step"
+set stop = "$&stop"
+alter vamplitude dc=0.0025
+tran $step $stop 0 $step
+let output = v(out) - v(outref)
+wrdata small.txt output
+alter vamplitude dc=0.25
+tran $step $stop 0 $step
+let output = v(out) - v(outref)
+wrdata large.txt output
+.endc
+.end

@@ -1,0 +1,40 @@
+envelope settling after 20 dB steps
+
+.include $ROOT/benches/channel.spice
+
+* settle pulse at power-up, then 5, 50, 500, 50 and 5 mVpp in whole periods
+* from 1 ms on; each level changes at a zero crossing of the tone
+vsettle settle 0 dc {vdd} pwl(0 {vdd} 0.5m {vdd} 0.51m 0)
+vfrequency frequency 0 1000
+bphase phase 0 v = v(frequency) * max(time - 1m, 0)
+bsignal tone 0 v = 0.9 + sin(2 * pi * v(phase)) * pwl(v(phase),
++ 0, 0.0025, 20, 0.0025, 20.001, 0.025, 35, 0.025, 35.001, 0.25,
++ 50, 0.25, 50.001, 0.025, 65, 0.025, 65.001, 0.0025, 100, 0.0025)
+
+* AC stimulus in series with the tone
+vsignal signal tone dc 0 ac 1
+
+.control
+set num_threads=1
+.include $ROOT/benches/trim.ctl
+
+* find f0 with the gates released
+alter vsettle dc=0
+ac dec 200 100 10k
+let gain_db = vdb(out)
+meas ac peak_db max gain_db
+let edge_db = peak_db - 3
+meas ac low_hz when gain_db=edge_db rise=1
+meas ac high_hz when gain_db=edge_db fall=1
+let f0_hz = sqrt(low_hz * high_hz)
+echo "f0_hz = $&f0_hz"
+alter vfrequency dc=$&f0_hz
+
+* run the level sequence
+let step = 1 / f0_hz / 128
+let stop = 1m + 85 / f0_hz
+tran $&step $&stop 0 $&step
+let output = v(out) - v(outref)
+wrdata step.txt output
+.endc
+.end

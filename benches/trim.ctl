@@ -1,0 +1,38 @@
+* production trim search at 27 C
+* Every reading is a DC operating point with settle high, so each gate sits
+* on its node as after a settle pulse. Raising gl_trim lowers vx and raising
+* gh_trim raises vout. Shell variables carry values across the operating
+* points, because each op starts a plot of its own.
+set corner_temp = $temp
+option temp=27
+let supply_level = @vdd[dc]
+set supply = "$&supply_level"
+
+* search gl_trim on vx
+alter vprobe dc=$supply
+foreach source vgl4 vgl3 vgl2 vgl1 vgl0
+  alter $source dc=$supply
+  op
+  let reading = v(out) - v(outref)
+  if reading < 0
+    alter $source dc=0
+  end
+end
+alter vprobe dc=0
+
+* search gh_trim on vout
+foreach source vgh4 vgh3 vgh2 vgh1 vgh0
+  alter $source dc=$supply
+  op
+  let reading = v(out) - v(outref)
+  if reading > 0
+    alter $source dc=0
+  end
+end
+
+* report the codes written
+let gl_code = (@vgl0[dc] + 2 * @vgl1[dc] + 4 * @vgl2[dc] + 8 * @vgl3[dc] + 16 * @vgl4[dc]) / $supply
+let gh_code = (@vgh0[dc] + 2 * @vgh1[dc] + 4 * @vgh2[dc] + 8 * @vgh3[dc] + 16 * @vgh4[dc]) / $supply
+echo "gl_code = $&gl_code"
+echo "gh_code = $&gh_code"
+option temp=$corner_temp

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan of the channel was reviewed before circuit work by working concrete
+cases through it by hand and with the ideal node equations. Each finding below
+names its failing case, how serious it was, what changed and which run covers
+it. Findings A1 to A3 came from the plan's own budget analysis, R1 to R10 from
+the first review, and C1 to C4 from a second review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - With equal attenuation on both G_L inputs the gain at f0 is C1/CT,
+       below one. vout then reaches only about 9 UT at 0.5 Vpp and the sinh
+       describing function caps compression at 5.2 dB.
+     - Blocks the main row
+     - G_L takes 5:500 on vx and 1:504 on vout (k = 5), 12.1 dB at 70 C in the
+       ideal equations.
+     - compression_tt_db, compression_db
+   * - A2
+     - A pseudo-resistor from each floating gate to a fixed bias leaves the
+       G_H to vx path without DC feedback, so vx runs to a rail.
+     - Blocks operation
+     - Each stack goes to the node its coupling capacitor sees, so every
+       attenuator passes DC with unity gain.
+     - ac (prints the vout and vx offsets), trim
+   * - A3
+     - THD of an expansive damper grows with compression over Q. With 10 dB
+       held at 70 C and Q up to 4 the ideal equations give 8.6% to 11%.
+     - Row out of reach by analysis
+     - thd_pct stays binding and pending. Each attempt to meet it is recorded
+       in failures.rst.
+     - thd_pct
+   * - R1
+     - A plain OTA output in weak inversion has an Early voltage of 9 V to
+       190 V, so goL is 0.3 to 3 times GLd. Q drops to 1.1 to 1.7 and
+       compression to 3.9 to 8 dB.
+     - Blocks the main row
+     - Both OTAs have cascoded output branches, goL below 0.1 GLd and goH
+       below 0.1 GH.
+     - q, compression_tt_db, the OTA block benches
+   * - R2
+     - The phase-margin row first named the resonator loop, whose margin is
+       about 1/Q by design and never 60 degrees.
+     - Row unmeasurable
+     - The row judges the G_L follower loop with vx held at AC ground. The
+       resonator's damping is judged by the q row and its large-signal
+       behaviour by the step bench.
+     - phase_margin_deg, q, settle rows
+   * - R3
+     - A 20 dB step down in the linear range decays in 1.43 Q periods, which
+       is 5.0 at Q 3.5.
+     - Row at zero margin
+     - Q is designed at 3.0 and the step bench runs both level pairs.
+     - settle_up_periods, settle_down_periods
+   * - R4
+     - HD2 grows about 0.7% per mV between vout's DC and the sinh centre,
+       which the offset trim does not see.
+     - Row fails in production
+     - One current feeds both replicas, the sinh pair is sized for a centre
+       sigma of 0.7 mV, and HD2 runs over 20 mismatch samples.
+     - hd2_pct, sinh_gm block bench
+   * - R5
+     - A pfet replica with its nwell on vdd needs 0.86 V of gate drive at tt,
+       so vp falls below ground at ss_cold and the pfet half of the sinh
+       current collapses.
+     - Row fails at a corner
+     - The sinh pfet and its replica sit in their own nwell on vref.
+     - hd2_pct at ss_cold, sinh_gm block bench (vp, vn)
+   * - R6
+     - The trim read vx and vout, which are not pins.
+     - Procedure unworkable
+     - The buffer has a matched follower on vref (outref) and a probe mux
+       that puts vx on out. Both searches null out - outref.
+     - trim
+   * - R7
+     - Pseudo-resistor stacks of 1e13 to 1e15 ohm leave the floating gates
+       settling for minutes after power-up. ngspice's default gmin hides
+       this.
+     - Product unusable after power-up
+     - The settle pin closes a reset switch across every stack. Every bench
+       runs with gmin at 1e-15 S.
+     - powerup bench
+   * - R8
+     - Kind models runs no DRC, LVS or extraction, and a layout fault of one
+       CL unit is below LVS tolerance.
+     - Layout never judged
+     - The drawn core gets a configuration of kind analog. Its layout fault
+       draws the G_L vx coupling group with 4 units instead of 5.
+     - Not built yet (pending)
+   * - R9
+     - Eleven minimum MIM units on G_H are about 100 fF, and the gate, stack
+       and wiring add 30 to 80 fF, so f0 lands 11% to 25% low.
+     - Row at risk
+     - G_H's attenuators use the 58 fF unit, and the model takes GH from the
+       extracted node capacitance.
+     - f0_hz
+   * - R10
+     - Thermal noise alone is 0.5 mVrms and flicker 0.5 to 1.4 mVrms, so a
+       0.4 mVrms budget was short.
+     - Stretch row at risk
+     - The budget is 1.0 mVrms with flicker counted. G_L mirror devices are
+       at least 40 um2 and G_H devices at least 10 um2.
+     - noise_mvrms, noise_stretch_mvrms
+   * - C1
+     - Releasing settle during a 0.5 Vpp tone stores about 17 mV on G_H's
+       gate, which moves vout's mean by about 170 mV and drives vx to a rail
+       for seconds to minutes.
+     - Product unusable after enable with sound present
+     - An input switch holds C1's input plate on vref while settle is high.
+     - levels and step benches (tone present through the settle pulse)
+   * - C2
+     - At fcode 1 and 0 C a 1 ms settle pulse ends before vx has slewed from
+       a rail to vref, so the gates store a large offset.
+     - Product unusable at low codes
+     - The settle time must cover fcode 1 from either rail. The powerup bench
+       at fcode 1 is not built yet.
+     - Pending
+   * - C3
+     - With settle low during the trim, each code step moves vout by 11 times
+       its DC size because the attenuators are capacitive, so the search stops
+       at a wrong code.
+     - Row fails in production
+     - Every trim reading is taken with settle high, and a settle pulse
+       follows every code write. The tester and the benches read DC
+       operating points with settle high.
+     - trim
+   * - C4
+     - Compression and noise are both required with the extracted core, but
+       only one row was planned for the drawn core.
+     - Rows never judged on layout
+     - Both the levels and noise benches are to run with the extracted core
+       at every corner. The core is not drawn yet.
+     - Pending

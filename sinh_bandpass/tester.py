@@ -1,0 +1,190 @@
+# Production trim program
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+BITS = 5
+MIDSCALE = 1 << (BITS - 1)
+TRIM_TEMP = 27.0
+
+
+class TesterError(RuntimeError):
+    pass
+
+
+def successive_approximation(write, read, rising):
+    """Finds the code whose reading is nearest zero from below (rising) or above.
+
+    write(code) sets the code, read() returns the reading in volts. With
+    rising true a higher code gives a higher reading, otherwise a lower one.
+    """
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        write(trial)
+        reading = read()
+        if (reading < 0) == rising:
+            code = trial
+    write(code)
+    return code
+
+
+class Channel:
+    """The channel's pins as a tester sees them, on a simulator session."""
+
+    def __init__(self, session, supply):
+        self.session = session
+        self.supply = supply
+
+    def write_code(self, trim, code):
+        if not 0 <= code < (1 << BITS):
+            raise TesterError(f"{trim} code {code} out of range")
+        for bit in range(BITS):
+            level = self.supply if code >> bit & 1 else 0.0
+            self.session.command(f"alter v{trim}{bit} dc={level:.6g}")
+
+    def pin(self, name, high):
+        self.session.command(f"alter v{name} dc={self.supply if high else 0.0:.6g}")
+
+    def read(self):
+        """out - outref with settle high, so each gate sits on its node."""
+        self.pin("settle", True)
+        return self.session.value("v(out) - v(outref)")
+
+    def node(self, expression):
+        return self.session.value(expression)
+
+
+def trim(channel):
+    """Runs the production search and returns the codes and untrimmed offset."""
+    channel.write_code("gl", MIDSCALE)
+    channel.write_code("gh", MIDSCALE)
+    channel.pin("probe", False)
+    untrimmed = channel.read()
+
+    # null vx with gl_trim; a higher code lowers vx
+    channel.pin("probe", True)
+    gl_code = successive_approximation(lambda code: channel.write_code("gl", code), channel.read,
+                                       rising=False)
+
+    # null vout with gh_trim; a higher code raises vout
+    channel.pin("probe", False)
+    gh_code = successive_approximation(lambda code: channel.write_code("gh", code), channel.read,
+                                       rising=True)
+    residual = channel.read()
+    return gl_code, gh_code, untrimmed, residual
+
+
+class Session:
+    """An interactive ngspice process driven through its pipe."""
+
+    MARK = "@@tester-done@@"
+    FAILURES = re.compile(r"^(Error|ERROR|.*[Ff]atal|.*analysis .* failed|.*Timestep too small"
+                          r"|.*singular matrix|.*no convergence)")
+
+    def __init__(self, deck, log):
+        self.log = log
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck],
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("set num_threads=1")
+
+    def command(self, text):
+        """Sends one command and returns what ngspice printed for it."""
+        self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise TesterError(f"ngspice ended during '{text}'")
+            self.log.write(line)
+            line = line.rstrip("\n")
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        for line in lines:
+            if self.FAILURES.match(line.strip()):
+                raise TesterError(f"ngspice failed on '{text}': {line.strip()}")
+        return lines
+
+    def value(self, expression):
+        """Runs an operating point and returns one expression of it."""
+        self.command("op")
+        lines = self.command(f"let tester_value = {expression}")
+        lines += self.command("print tester_value")
+        for line in lines:
+            match = re.match(r"\s*tester_value\s*=\s*(\S+)\s*$", line)
+            if match:
+                try:
+                    return float(match.group(1))
+                except ValueError:
+                    break
+        raise TesterError(f"no value of {expression}: {lines}")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait(timeout=60)
+
+
+def write_deck(path, root, header, netlist):
+    with open(os.path.join(root, "benches", "channel.spice")) as handle:
+        fixture = handle.read().replace("$ROOT", root)
+    with open(path, "w") as handle:
+        handle.write("production trim of sinh_bandpass\n")
+        handle.write(f".include {header}\n.include {netlist}\n")
+        handle.write(fixture)
+        handle.write("vsettle settle 0 {vdd}\nvsignal signal 0 0.9\n.end\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Trims one channel on its pins and reports the offsets.")
+    parser.add_argument("--root", default=os.getcwd())
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    args = parser.parse_args()
+    if not args.header or not args.netlist or args.vdd != args.vdd or args.temp != args.temp:
+        parser.error("needs the header, netlist, supply and temperature (SIGNOFF_* variables)")
+
+    root = os.path.abspath(args.root)
+    deck = os.path.join(args.folder, "trim.sp")
+    write_deck(deck, root, args.header, args.netlist)
+    print(f"trim: {args.vdd} V, trimmed at {TRIM_TEMP} C, read at {args.temp} C", flush=True)
+
+    with open(os.path.join(args.folder, "trim.log"), "w") as log:
+        session = Session(deck, log)
+        try:
+            channel = Channel(session, args.vdd)
+            session.command(f"option temp={TRIM_TEMP}")
+            gl_code, gh_code, untrimmed, residual = trim(channel)
+            print(f"trim: gl_trim {gl_code}, gh_trim {gh_code}", flush=True)
+
+            # settle pulse at the reading temperature
+            session.command(f"option temp={args.temp}")
+            channel.pin("settle", True)
+            offset = channel.node("v(xdut.vout) - v(vref)")
+            pins = channel.read()
+        finally:
+            session.close()
+
+    print(f"gl_code = {gl_code}")
+    print(f"gh_code = {gh_code}")
+    print(f"untrimmed_mv = {1000 * untrimmed:.4f}")
+    print(f"residual_pins_mv = {1000 * residual:.4f}")
+    print(f"pins_mv = {1000 * pins:.4f}")
+    print(f"offset_mv = {1000 * abs(offset):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+# Trim search against a channel with known offsets
+
+import pytest
+
+from sinh_bandpass import tester
+
+
+class Model:
+    """Pins of a channel whose offsets move linearly with the codes."""
+
+    def __init__(self, vx_offset, vout_offset, gl_step=0.0005, gh_step=0.0005):
+        self.vx_offset = vx_offset
+        self.vout_offset = vout_offset
+        self.gl_step = gl_step
+        self.gh_step = gh_step
+        self.codes = {"gl": 16, "gh": 16}
+        self.probe = False
+
+    def write_code(self, trim, code):
+        self.codes[trim] = code
+
+    def pin(self, name, high):
+        if name == "probe":
+            self.probe = high
+
+    def vout(self):
+        return self.vout_offset + self.gh_step * (self.codes["gh"] - 15.5)
+
+    def read(self):
+        if self.probe:
+            return self.vout() + self.vx_offset - self.gl_step * (self.codes["gl"] - 15.5)
+        return self.vout()
+
+
+@pytest.mark.parametrize("vx_offset, vout_offset", [(0.004, -0.003), (-0.004, 0.003), (0.0, 0.0)])
+def test_search_nulls_both_offsets(vx_offset, vout_offset):
+    channel = Model(vx_offset, vout_offset)
+    gl_code, gh_code, untrimmed, residual = tester.trim(channel)
+    print(f"offsets {vx_offset}, {vout_offset}: codes {gl_code}, {gh_code}, residual {residual}")
+    assert untrimmed == pytest.approx(vout_offset + 0.00025)
+    assert abs(residual) <= channel.gh_step
+    assert abs(channel.read()) <= channel.gh_step
+
+    # vx was nulled with gh_trim at mid-scale
+    channel.write_code("gh", 16)
+    channel.pin("probe", True)
+    assert abs(channel.read()) <= channel.gl_step
+
+
+def test_search_finds_exact_codes():
+    # vx reads 2.2 mV - 0.5 mV x gl_trim during its search, vout
+    # -10.65 mV + 0.5 mV x gh_trim
+    channel = Model(vx_offset=-0.0029, vout_offset=-0.0029)
+    gl_code, gh_code, _, _ = tester.trim(channel)
+    assert (gl_code, gh_code) == (4, 21)
+
+
+def test_search_direction_matters():
+    # a channel whose gh_trim works the other way is left further off
+    channel = Model(0.0, 0.004, gh_step=-0.0005)
+    _, _, untrimmed, residual = tester.trim(channel)
+    assert abs(residual) > abs(untrimmed)
+
+
+def test_code_range_is_checked():
+    channel = tester.Channel(session=None, supply=1.8)
+    with pytest.raises(tester.TesterError):
+        channel.write_code("gl", 32)

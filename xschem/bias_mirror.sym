@@ -1,0 +1,48 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 5 -82.5 17.5 -77.5 22.5 {name=iref dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=fcode0 dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=fcode1 dir=inout}
+B 5 -82.5 77.5 -77.5 82.5 {name=fcode2 dir=inout}
+B 5 -82.5 97.5 -77.5 102.5 {name=ib_gh dir=inout}
+B 5 -82.5 117.5 -77.5 122.5 {name=ib_gl dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=ib_sinh dir=inout}
+B 5 77.5 37.5 82.5 42.5 {name=ib_buf dir=inout}
+B 5 77.5 57.5 82.5 62.5 {name=ib_trimgh dir=inout}
+B 5 77.5 77.5 82.5 82.5 {name=ib_trimgl dir=inout}
+B 5 77.5 97.5 82.5 102.5 {name=vdd dir=inout}
+B 5 77.5 117.5 82.5 122.5 {name=vss dir=inout}
+P 4 5 -60 0 60 0 60 140 -60 140 -60 0 {}
+L 4 -80 20 -60 20 {}
+T {iref} -55 14 0 0 0.15 0.15 {}
+L 4 -80 40 -60 40 {}
+T {fcode0} -55 34 0 0 0.15 0.15 {}
+L 4 -80 60 -60 60 {}
+T {fcode1} -55 54 0 0 0.15 0.15 {}
+L 4 -80 80 -60 80 {}
+T {fcode2} -55 74 0 0 0.15 0.15 {}
+L 4 -80 100 -60 100 {}
+T {ib_gh} -55 94 0 0 0.15 0.15 {}
+L 4 -80 120 -60 120 {}
+T {ib_gl} -55 114 0 0 0.15 0.15 {}
+L 4 60 20 80 20 {}
+T {ib_sinh} 55 14 0 1 0.15 0.15 {}
+L 4 60 40 80 40 {}
+T {ib_buf} 55 34 0 1 0.15 0.15 {}
+L 4 60 60 80 60 {}
+T {ib_trimgh} 55 54 0 1 0.15 0.15 {}
+L 4 60 80 80 80 {}
+T {ib_trimgl} 55 74 0 1 0.15 0.15 {}
+L 4 60 100 80 100 {}
+T {vdd} 55 94 0 1 0.15 0.15 {}
+L 4 60 120 80 120 {}
+T {vss} 55 114 0 1 0.15 0.15 {}
+T {@name} -60 -20 0 0 0.2 0.2 {}
+T {bias_mirror} -60 145 0 0 0.2 0.2 {}
