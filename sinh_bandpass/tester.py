@@ -9,6 +9,9 @@ import sys
 BITS = 5
 MIDSCALE = 1 << (BITS - 1)
 TRIM_TEMP = 27.0
+SETTLE_PULSE = 0.5e-3
+RELEASED_FROM = 4e-3
+RELEASED_TO = 5e-3
 
 
 class TesterError(RuntimeError):
@@ -125,6 +128,21 @@ class Session:
                     break
         raise TesterError(f"no value of {expression}: {lines}")
 
+    def average(self, expression, start, stop):
+        """Runs the power-up transient and returns the mean of an expression."""
+        self.command(f"tran 10u {stop:g} 0 10u")
+        self.command(f"let tester_wave = {expression}")
+        lines = self.command(f"meas tran tester_value avg tester_wave from={start:g} to={stop:g}")
+        lines += self.command("print tester_value")
+        for line in lines:
+            match = re.match(r"\s*tester_value\s*=\s*(\S+)\s*$", line)
+            if match:
+                try:
+                    return float(match.group(1))
+                except ValueError:
+                    break
+        raise TesterError(f"no mean of {expression}: {lines}")
+
     def close(self):
         try:
             self.process.stdin.write("quit\n")
@@ -141,7 +159,9 @@ def write_deck(path, root, header, netlist):
         handle.write("production trim of sinh_bandpass\n")
         handle.write(f".include {header}\n.include {netlist}\n")
         handle.write(fixture)
-        handle.write("vsettle settle 0 {vdd}\nvsignal signal 0 0.9\n.end\n")
+        handle.write(f"vsettle settle 0 dc {{vdd}} pwl(0 {{vdd}} {SETTLE_PULSE:g} {{vdd}} "
+                     f"{SETTLE_PULSE + 10e-6:g} 0)\n")
+        handle.write("vsignal signal 0 0.9\n.end\n")
 
 
 def main():
@@ -169,11 +189,11 @@ def main():
             gl_code, gh_code, untrimmed, residual = trim(channel)
             print(f"trim: gl_trim {gl_code}, gh_trim {gh_code}", flush=True)
 
-            # settle pulse at the reading temperature
+            # power up at the reading temperature: settle pulse, then 4 ms
+            # with the gates released
             session.command(f"option temp={args.temp}")
-            channel.pin("settle", True)
-            offset = channel.node("v(xdut.vout) - v(vref)")
-            pins = channel.read()
+            offset = session.average("v(xdut.vout) - v(vref)", RELEASED_FROM, RELEASED_TO)
+            pins = session.average("v(out) - v(outref)", RELEASED_FROM, RELEASED_TO)
         finally:
             session.close()
 
@@ -181,7 +201,7 @@ def main():
     print(f"gh_code = {gh_code}")
     print(f"untrimmed_mv = {1000 * untrimmed:.4f}")
     print(f"residual_pins_mv = {1000 * residual:.4f}")
-    print(f"pins_mv = {1000 * pins:.4f}")
+    print(f"released_pins_mv = {1000 * pins:.4f}")
     print(f"offset_mv = {1000 * abs(offset):.4f}")
     return 0
 

@@ -32,7 +32,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gn}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 T {separate instance so the two draws differ} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT L=4 W=1 nf=1 mult=19
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT L=4 W=1 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {19 units against 20 in MB, 19 nA} 560 50 0 0 0.2 0.2 {}
+T {24 units against 20 in MB, 24 nA} 560 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MB L=4 W=1 nf=1 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -194,15 +194,23 @@ C {lab_pin.sym} 940 1000 0 0 {name=l80 lab=rp2}
 C {pseudo_res.sym} 1200 1000 0 0 {name=XRP3}
 C {lab_pin.sym} 1160 1000 0 0 {name=l81 lab=rp2}
 C {lab_pin.sym} 1240 1000 0 0 {name=l82 lab=inp}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MSP L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MSPA L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 0 {name=l83 lab=gp}
-C {lab_pin.sym} 1480 1000 0 0 {name=l84 lab=settle}
-C {lab_pin.sym} 1520 1030 0 0 {name=l85 lab=inp}
-C {lab_pin.sym} 1520 1000 0 0 {name=l86 lab=inp}
-T {body on inp in an isolated p-well, so no junction leaks from the floating gate} 1460 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 970 0 0 {name=lmspad lab=gp}
+C {lab_pin.sym} 1480 1000 0 0 {name=lmspag lab=settle}
+C {lab_pin.sym} 1520 1030 0 0 {name=lmspas lab=sp_switch}
+C {lab_pin.sym} 1520 1000 0 0 {name=lmspab lab=gp}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 1000 0 0 {name=MSPB L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1670 970 0 0 {name=lmspbd lab=sp_switch}
+C {lab_pin.sym} 1630 1000 0 0 {name=lmspbg lab=settle}
+C {lab_pin.sym} 1670 1030 0 0 {name=lmspbs lab=inp}
+C {lab_pin.sym} 1670 1000 0 0 {name=lmspbb lab=inp}
+T {back to back, each body on its outer node in an isolated p-well, so no junction rectifies the swing across the stack} 1460 1050 0 0 0.2 0.2 {}
 T {- input network} 0 1170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1250 0 0 {name=CCN model=cap_mim_m3_1 W=5.244 L=5.244 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1220 0 0 {name=l87 lab=gn}
@@ -220,12 +228,20 @@ C {lab_pin.sym} 940 1250 0 0 {name=l94 lab=rn2}
 C {pseudo_res.sym} 1200 1250 0 0 {name=XRN3}
 C {lab_pin.sym} 1160 1250 0 0 {name=l95 lab=rn2}
 C {lab_pin.sym} 1240 1250 0 0 {name=l96 lab=inn}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=MSN L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=MSNA L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1220 0 0 {name=l97 lab=gn}
-C {lab_pin.sym} 1480 1250 0 0 {name=l98 lab=settle}
-C {lab_pin.sym} 1520 1280 0 0 {name=l99 lab=inn}
-C {lab_pin.sym} 1520 1250 0 0 {name=l100 lab=inn}
-T {same as MSP, so the injected charge cancels} 1460 1300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1220 0 0 {name=lmsnad lab=gn}
+C {lab_pin.sym} 1480 1250 0 0 {name=lmsnag lab=settle}
+C {lab_pin.sym} 1520 1280 0 0 {name=lmsnas lab=sn_switch}
+C {lab_pin.sym} 1520 1250 0 0 {name=lmsnab lab=gn}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 1250 0 0 {name=MSNB L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1670 1220 0 0 {name=lmsnbd lab=sn_switch}
+C {lab_pin.sym} 1630 1250 0 0 {name=lmsnbg lab=settle}
+C {lab_pin.sym} 1670 1280 0 0 {name=lmsnbs lab=inn}
+C {lab_pin.sym} 1670 1250 0 0 {name=lmsnbb lab=inn}
+T {same pair as on the + input, so the injected charge cancels} 1460 1300 0 0 0.2 0.2 {}

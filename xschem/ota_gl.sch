@@ -32,7 +32,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gn}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 T {separate instance so the two draws differ} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT L=4 W=2 nf=1 mult=43
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT L=4 W=2 nf=1 mult=55
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {43 units against 4 in MB, 215 nA} 560 50 0 0 0.2 0.2 {}
+T {55 units against 4 in MB, 275 nA} 560 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MB L=4 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -203,15 +203,23 @@ C {lab_pin.sym} 1840 1000 0 0 {name=l86 lab=rp5}
 C {pseudo_res.sym} 2100 1000 0 0 {name=XRP6}
 C {lab_pin.sym} 2060 1000 0 0 {name=l87 lab=rp5}
 C {lab_pin.sym} 2140 1000 0 0 {name=l88 lab=inp}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MSP L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MSPA L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 970 0 0 {name=l89 lab=gp}
-C {lab_pin.sym} 2380 1000 0 0 {name=l90 lab=settle}
-C {lab_pin.sym} 2420 1030 0 0 {name=l91 lab=inp}
-C {lab_pin.sym} 2420 1000 0 0 {name=l92 lab=inp}
-T {body on inp in an isolated p-well, so no junction leaks from the floating gate} 2360 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 970 0 0 {name=lmspad lab=gp}
+C {lab_pin.sym} 2380 1000 0 0 {name=lmspag lab=settle}
+C {lab_pin.sym} 2420 1030 0 0 {name=lmspas lab=sp_switch}
+C {lab_pin.sym} 2420 1000 0 0 {name=lmspab lab=gp}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 1000 0 0 {name=MSPB L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2570 970 0 0 {name=lmspbd lab=sp_switch}
+C {lab_pin.sym} 2530 1000 0 0 {name=lmspbg lab=settle}
+C {lab_pin.sym} 2570 1030 0 0 {name=lmspbs lab=inp}
+C {lab_pin.sym} 2570 1000 0 0 {name=lmspbb lab=inp}
+T {back to back, each body on its outer node in an isolated p-well, so no junction rectifies the swing across the stack} 2360 1050 0 0 0.2 0.2 {}
 T {- input network} 0 1170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1250 0 0 {name=CCN model=cap_mim_m3_1 W=2.236 L=2.236 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1220 0 0 {name=l93 lab=gn}
@@ -229,12 +237,20 @@ C {lab_pin.sym} 940 1250 0 0 {name=l100 lab=rn2}
 C {pseudo_res.sym} 1200 1250 0 0 {name=XRN3}
 C {lab_pin.sym} 1160 1250 0 0 {name=l101 lab=rn2}
 C {lab_pin.sym} 1240 1250 0 0 {name=l102 lab=inn}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=MSN L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=MSNA L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1220 0 0 {name=l103 lab=gn}
-C {lab_pin.sym} 1480 1250 0 0 {name=l104 lab=settle}
-C {lab_pin.sym} 1520 1280 0 0 {name=l105 lab=inn}
-C {lab_pin.sym} 1520 1250 0 0 {name=l106 lab=inn}
-T {same as MSP, so the injected charge cancels} 1460 1300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1220 0 0 {name=lmsnad lab=gn}
+C {lab_pin.sym} 1480 1250 0 0 {name=lmsnag lab=settle}
+C {lab_pin.sym} 1520 1280 0 0 {name=lmsnas lab=sn_switch}
+C {lab_pin.sym} 1520 1250 0 0 {name=lmsnab lab=gn}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 1250 0 0 {name=MSNB L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1670 1220 0 0 {name=lmsnbd lab=sn_switch}
+C {lab_pin.sym} 1630 1250 0 0 {name=lmsnbg lab=settle}
+C {lab_pin.sym} 1670 1280 0 0 {name=lmsnbs lab=inn}
+C {lab_pin.sym} 1670 1250 0 0 {name=lmsnbb lab=inn}
+T {same pair as on the + input, so the injected charge cancels} 1460 1300 0 0 0.2 0.2 {}
