@@ -1,15 +1,12 @@
 ota_gh block bench
 
-* KLU and gmin 1e-15 for the floating gates
-.option gmin=1e-15 klu
-
 * supply, references and PTAT bias at code 4
 vdd vdd 0 {vdd}
 vss vss 0 0
 vinp inp 0 0.9
 vinn inn 0 0.9
 bbias vdd ibias i = 20n * (temper + 273.15) / 300.15
-vsettle settle 0 pwl(0 1.98 1m 1.98 1.01m 0)
+vsettle settle 0 pwl(0 {vdd} 1m {vdd} 1.01m 0)
 
 * output held at vref, trim sinks off
 vout out 0 0.9
@@ -24,6 +21,8 @@ x1 inp inn out ibias settle trimp trimn vdd vss ota_gh
 
 .control
 set num_threads=1
+let supply_level = @vdd[dc]
+set supply = "$&supply_level"
 let vlow = 0.62
 let vhigh = 1.18
 
@@ -70,9 +69,6 @@ foreach vend $&vlow $&vhigh
 end
 alter vout dc = 0.9
 
-* Loosen reltol for the open-switch analyses. A floating gate on 1e15 ohm moves by
-* about a millivolt at each Newton step, so the default tolerance never converges.
-option reltol=1e-2
 alter vsettle pwl = [ 0 0 1 0 ]
 
 * effective transconductances, gate gain and attenuator corner
@@ -136,8 +132,7 @@ echo vgp_err_mv = $&vgp_err_mv
 echo vgn_err_mv = $&vgn_err_mv
 
 * release settle after 1 ms and hold for 20 ms
-option reltol=1e-3
-alter vsettle pwl = [ 0 1.98 1m 1.98 1.01m 0 ]
+alter vsettle pwl = [ 0 $supply 1m $supply 1.01m 0 ]
 tran 10u 21m
 meas tran supply_avg avg i(vdd) from=11m to=21m
 meas tran gate_p_end find v(x1.gp) at=21m

@@ -25,6 +25,8 @@ x1 inp inn out ibias settle trimp trimn vdd vss ota_gl
 
 .control
 set num_threads=1
+let supply_level = @vdd[dc]
+set supply = "$&supply_level"
 let vlow = 0.76
 let vhigh = 1.04
 
@@ -71,9 +73,6 @@ foreach vend $&vlow $&vhigh
 end
 alter vout dc = 0.9
 
-* Loosen reltol for the open-switch analyses. A floating gate on 1e15 ohm moves by
-* about a millivolt at each Newton step, so the default tolerance never converges.
-* option reltol=1e-2
 alter vsettle pwl = [ 0 0 1 0 ]
 
 * effective transconductances, gate gain and attenuator corner
@@ -137,8 +136,7 @@ echo vgp_err_mv = $&vgp_err_mv
 echo vgn_err_mv = $&vgn_err_mv
 
 * release settle after 1 ms and hold for 20 ms
-option reltol=1e-3
-alter vsettle pwl = [ 0 1.98 1m 1.98 1.01m 0 ]
+alter vsettle pwl = [ 0 $supply 1m $supply 1.01m 0 ]
 tran 10u 21m
 meas tran supply_avg avg i(vdd) from=11m to=21m
 meas tran gate_p_end find v(x1.gp) at=21m

@@ -32,7 +32,7 @@ alter vfrequency dc=$&f0_hz
 
 * run the level sequence
 let step = 1 / f0_hz / 128
-let stop = 1m + 85 / f0_hz
+let stop = 1m + 87 / f0_hz
 tran $&step $&stop 0 $&step
 let output = v(out) - v(outref)
 wrdata step.txt output

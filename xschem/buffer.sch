@@ -66,7 +66,7 @@ C {lab_pin.sym} 780 100 0 0 {name=l23 lab=proben}
 C {lab_pin.sym} 820 100 2 0 {name=l24 lab=vdd}
 T {vx when probe is high} 890 80 0 0 0 0.2 0.2 {}
 T {matched nfet followers, body on vss: gain 1/n near 0.8} 1300 -260 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MF L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MF L=10 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -74,8 +74,8 @@ C {lab_pin.sym} 1320 -130 2 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1320 -70 2 0 {name=l26 lab=out}
 C {lab_pin.sym} 1280 -100 0 0 {name=l27 lab=fgate}
 C {lab_pin.sym} 1320 -100 2 0 {name=l28 lab=vss}
-T {W4 L4 (16 um2): offset against about 25 fF of gate load} 1390 -120 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -100 0 0 {name=MR L=4 W=4 nf=1 mult=1
+T {W10 L10 (100 um2): out - outref enters the trim, so matching wins over the gate load on vout} 1390 -120 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -100 0 0 {name=MR L=10 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -84,8 +84,8 @@ C {lab_pin.sym} 1720 -70 2 0 {name=l30 lab=outref}
 C {lab_pin.sym} 1680 -100 0 0 {name=l31 lab=vref}
 C {lab_pin.sym} 1720 -100 2 0 {name=l32 lab=vss}
 T {replica on vref} 1790 -120 0 0 0 0.2 0.2 {}
-T {sinks: 2 units of the ibias diode each, W4 L8 (32 um2) for about 2% sigma a unit} 1300 200 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MD L=8 W=4 nf=1 mult=1
+T {sinks: 2 units of the ibias diode each, W8 L16 (128 um2) for about 1% sigma a unit} 1300 200 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MD L=16 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1320 430 2 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1280 400 0 0 {name=l35 lab=ibias}
 C {lab_pin.sym} 1320 400 2 0 {name=l36 lab=vss}
 T {ibias diode, one unit} 1390 380 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MSO0 L=8 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MSO0 L=16 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1720 370 2 0 {name=l37 lab=out}
 C {lab_pin.sym} 1720 430 2 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1680 400 0 0 {name=l39 lab=ibias}
 C {lab_pin.sym} 1720 400 2 0 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 650 0 0 {name=MSR0 L=8 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1700 650 0 0 {name=MSR0 L=16 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1720 620 2 0 {name=l41 lab=outref}
 C {lab_pin.sym} 1720 680 2 0 {name=l42 lab=vss}
 C {lab_pin.sym} 1680 650 0 0 {name=l43 lab=ibias}
 C {lab_pin.sym} 1720 650 2 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MSO1 L=8 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MSO1 L=16 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 2020 370 2 0 {name=l45 lab=out}
 C {lab_pin.sym} 2020 430 2 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1980 400 0 0 {name=l47 lab=ibias}
 C {lab_pin.sym} 2020 400 2 0 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 650 0 0 {name=MSR1 L=8 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 650 0 0 {name=MSR1 L=16 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
