@@ -2,8 +2,9 @@ level-dependent gain at f0
 
 .include $ROOT/benches/channel.spice
 
-* settle pulse at power-up, then the tone from 1 ms on
-vsettle settle 0 dc {vdd} pwl(0 {vdd} 0.5m {vdd} 0.51m 0)
+* settle pulse at power-up; the tone starts at 1 ms, before settle falls at
+* 1.5 ms, so the input switch must keep it off the gates
+vsettle settle 0 dc {vdd} pwl(0 {vdd} 1.5m {vdd} 1.51m 0)
 vamplitude amplitude 0 0.0025
 vfrequency frequency 0 1000
 bsignal tone 0 v = 0.9 + v(amplitude) * sin(2 * pi * v(frequency) * max(time - 1m, 0))
@@ -25,6 +26,7 @@ meas ac low_hz when gain_db=edge_db rise=1
 meas ac high_hz when gain_db=edge_db fall=1
 let f0_hz = sqrt(low_hz * high_hz)
 echo "f0_hz = $&f0_hz"
+set f0 = "$&f0_hz"
 alter vfrequency dc=$&f0_hz
 
 * run 40 periods at each level
@@ -40,5 +42,11 @@ alter vamplitude dc=0.25
 tran $step $stop 0 $step
 let output = v(out) - v(outref)
 wrdata large.txt output
+
+* mean of vout over the last 10 periods, against vref
+let begin = $stop - 10 / $f0
+meas tran vout_mean avg v(xdut.vout) from=$&begin to=$stop
+let vout_shift_mv = 1000 * (vout_mean - 0.9)
+echo "vout_shift_mv = $&vout_shift_mv"
 .endc
 .end
