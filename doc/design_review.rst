@@ -85,9 +85,11 @@ the first review, and C1 to C4 from a second review of the plan.
        settling for minutes after power-up. ngspice's default gmin hides
        this.
      - Product unusable after power-up
-     - The settle pin closes a reset switch across every stack. Every bench
-       runs with gmin at 1e-15 S.
-     - powerup bench
+     - The settle pin closes a reset switch across every stack. ngspice finds
+       no operating point with the switches open below a gmin of 1e-13 S, so
+       the benches run there. No junction on a floating gate goes to a rail,
+       so gmin shunts the stacks but drags no gate.
+     - powerup bench (error left without the pulse)
    * - R8
      - Kind models runs no DRC, LVS or extraction, and a layout fault of one
        CL unit is below LVS tolerance.
@@ -115,14 +117,14 @@ the first review, and C1 to C4 from a second review of the plan.
        for seconds to minutes.
      - Product unusable after enable with sound present
      - An input switch holds C1's input plate on vref while settle is high.
-     - levels and step benches (tone present through the settle pulse)
+     - tone_release_offset_mv (levels bench, tone present as settle falls)
    * - C2
      - At fcode 1 and 0 C a 1 ms settle pulse ends before vx has slewed from
        a rail to vref, so the gates store a large offset.
      - Product unusable at low codes
-     - The settle time must cover fcode 1 from either rail. The powerup bench
-       at fcode 1 is not built yet.
-     - Pending
+     - The settle pulse is 5 ms. The powerup bench starts vx on vss and on
+       vdd at fcode 1 and measures vout 30 ms after the pulse.
+     - powerup_fcode1_offset_mv
    * - C3
      - With settle low during the trim, each code step moves vout by 11 times
        its DC size because the attenuators are capacitive, so the search stops
@@ -130,8 +132,9 @@ the first review, and C1 to C4 from a second review of the plan.
      - Row fails in production
      - Every trim reading is taken with settle high, and a settle pulse
        follows every code write. The tester and the benches read DC
-       operating points with settle high.
-     - trim
+       operating points with settle high, and the offset is read 4 ms after
+       the pulse.
+     - trim (offset_mv, offset_range_mv)
    * - C4
      - Compression and noise are both required with the extracted core, but
        only one row was planned for the drawn core.

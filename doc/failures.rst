@@ -50,3 +50,65 @@ Transient stopped at the release of settle
 At ss_cold the levels transient stopped with a time step too small at vx
 while settle fell (10 us edge at 0.5 ms). The benches use Gear integration,
 which passes the edge at every corner.
+
+THD at 0.5 Vpp above the specification
+--------------------------------------
+
+The THD row (at most 5%) is missed at every corner. The sinh damper makes
+third harmonic in proportion to the compression it gives, and the bandpass
+filters it by only about 3/(8Q). The ideal node equations
+(shared analysis script, Q 3, 27 C) give THD of 9.2% or more at every point
+of c from 1 to 8 and k from 5 to 20 whose compression reaches 10 dB, for
+example 13.0% at c 1, k 5 and 9.2% at c 8, k 12. Three designs were run on
+transistors at tt (levels and step benches, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Q
+     - Compression
+     - THD
+     - Step down
+   * - 1
+     - design point, c 1, k 5 (G_L tail 275 nA, G_H 24 nA, IbN ibias/98)
+     - 2.84
+     - 11.35 dB
+     - 11.0% (11.6% at ss_cold, 10.6% at ff_hot)
+     - 3.8 periods
+   * - 2
+     - Q raised towards the settling limit so that the filter takes more
+       of the third harmonic: G_L tail 225 nA, G_H 30 nA, IbN ibias/120
+     - 3.53
+     - 11.57 dB
+     - 9.9%
+     - 4.75 periods
+   * - 3
+     - attempt 2 with more damping, c 1.5: G_L tail 180 nA, G_H 38 nA,
+       IbN ibias/98
+     - 3.44
+     - 10.42 dB
+     - 8.6%
+     - 4.75 periods
+
+Attempt 3 bought 2.4 points of THD with 0.9 dB of compression and leaves
+no margin for the 0.4 dB that the compression loses at ff_hot, and both
+later attempts sit within 0.25 periods of the settling limit. The design
+point of attempt 1 is kept. The row stays pending with its best figure on
+the kept design, 10.6% at ff_hot.
+
+HD2 at the slow corner
+----------------------
+
+HD2 at 0.5 Vpp is 0.51% at tt and 1.43% at worst over 20 mismatch samples,
+but 3.26% at ss_cold and 1.90% at ff_hot with no mismatch (levels bench,
+schematic). The sinh_gm block bench shows why: at ss_cold the pfet half
+gives 0.59 of the ideal sinh current at +100 mV and the nfet half 0.70 at
+-100 mV, and at ff_hot the imbalance turns the other way (0.90 against
+0.78). The pfet was sized to balance the two halves at tt, and no single
+size balances both corners. The first buffer followers (W4 L4) also put
+1.26 mV sigma into out - outref, which the trim copies onto vout, and HD2
+then reached 2.2% in 2 of 20 samples at tt. The followers are now W10 L10
+with W8 L16 sinks (0.51 mV sigma), which brought the worst sample to 1.43%.
+HD2 at ss_cold stays listed as missed.

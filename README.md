@@ -19,9 +19,30 @@ G_L sees vx through 5 of 505 unit capacitors and vout through 1 of 505, so the g
 
 ## Results
 
-The figures below are from the schematic (every block as transistors, estimated wiring loads, no layout yet), taken from `signoff run signoff/sinh_bandpass.toml` after the trim at 27 C. The run and its date are given in the table's heading. Rows that are not met stand in [signoff/pending](signoff/pending) with their reason.
+The figures below come from the schematic, with every block as transistors, estimated wiring loads and no layout yet. Every figure is taken after the trim at 27 C. Rows that are not met stand in [signoff/pending](signoff/pending) with their reason.
 
-RESULTS_TABLE
+Figures from `signoff run signoff/sinh_bandpass.toml` on 2026-12-22, schematic. HD2 and the offsets are the worst of 20 fixed-seed mismatch samples at tt, with the nominal HD2 at the other corners given for reference. The offset at 0 C and 70 C is read after the trim at 27 C.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| compression, 5 mVpp to 0.5 Vpp | at least 10 dB | 11.35 dB | 11.42 dB | 10.96 dB | met |
+| THD at 0.5 Vpp | at most 5% | 11.0% | 11.6% | 10.6% | missed, pending |
+| HD2 at 0.5 Vpp | at most 2% | 1.43% (20 samples), 0.51% nominal | 3.26% nominal | 1.90% nominal | met at tt over mismatch; missed at ss_cold nominal, pending |
+| settling after a 20 dB step up | at most 5 periods | 1.63 | 1.44 | 1.69 | met |
+| settling after a 20 dB step down | at most 5 periods | 3.81 | 3.75 | 3.88 | met |
+| residual offset at 27 C | at most 10 mV | 3.27 mV | | | met |
+| residual offset at 0 C and 70 C | at most 35 mV | 3.36 mV | | | met |
+| f0 at fcode 4 | 750 Hz to 1250 Hz | 938 Hz | 770 Hz | 1115 Hz | met |
+| Q at fcode 4 | 1.5 to 4 | 2.84 | 2.78 | 2.89 | met |
+| input-referred noise, 100 Hz to 10 kHz | at most 1.5 mVrms | 0.73 mVrms | 0.67 mVrms | 0.83 mVrms | met (.noise estimate) |
+| noise, stretch | at most 0.7 mVrms | 0.73 mVrms | 0.67 mVrms | 0.83 mVrms | missed at tt and ff_hot, stretch |
+| supply current with iref | at most 1.5 uA | 0.83 uA | | | met |
+| G_L follower phase margin | at least 60 degrees | 134 | 131 | 130 | met |
+| vout offset with a tone at release | within 10 mV | 1.0 mV | -0.04 mV | -5.2 mV | met (own row) |
+| vout offset after power-up at fcode 1 | at most 10 mV | 1.45 mV | 0.05 mV | 1.19 mV | met (own row) |
+| model against transistors | at most 1 dB | | | | not built, pending |
+
+The same run reports the signoff verdict SIGNOFF OPEN: everything that failed is on the pending list. The planted fault (G_L's inputs swapped) is caught by the q row.
 
 ## Sign-off
 
@@ -57,7 +78,7 @@ The tests of the measurement code and the trim program run with:
 
 ## Power-up and trim
 
-Hold settle high for at least 1 ms after the channel is enabled and after every change of a trim code. While settle is high the floating gates sit on their nodes, and the input switch holds C1 on vref so that a tone at vin stores no charge on them.
+Hold settle high for at least 5 ms after the channel is enabled, after every change of fcode and after every change of a trim code. At fcode 1, G_H slews vx from a rail to vref with a quarter of its tail (about 1.6 ms by hand estimate), and the powerup bench checks the 5 ms pulse with vx starting on either rail. While settle is high the floating gates sit on their nodes, and the input switch holds C1 on vref so that a tone at vin stores no charge on them.
 
 The production trim (`python3 -m sinh_bandpass.tester`) runs at 27 C with vin at vref and reads only pins, with settle high for every reading. With probe high it searches gl_trim for out = outref, then with probe low it searches gh_trim for out = outref, writes both codes and reports the untrimmed offset. Every bench runs the same search in its own deck (benches/trim.ctl) before it measures.
 
