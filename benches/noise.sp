@@ -9,15 +9,11 @@ vsignal signal 0 dc 0.9 ac 1
 .control
 set num_threads=1
 .include $ROOT/benches/trim.ctl
-alter vsettle dc=0
 
 * gain at f0
-ac dec 200 100 10k
-let gain_db = vdb(out)
-meas ac peak_db max gain_db
+.include $ROOT/benches/f0.ctl
 let gain = 10 ^ (peak_db / 20)
 set gain = "$&gain"
-echo "gain_db = $&peak_db"
 
 * output noise from 100 Hz to 10 kHz, referred to the input by the gain at f0
 * the integrated noise is in the last plot that noise makes

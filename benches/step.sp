@@ -18,16 +18,7 @@ vsignal signal tone dc 0 ac 1
 set num_threads=1
 .include $ROOT/benches/trim.ctl
 
-* find f0 with the gates released
-alter vsettle dc=0
-ac dec 200 100 10k
-let gain_db = vdb(out)
-meas ac peak_db max gain_db
-let edge_db = peak_db - 3
-meas ac low_hz when gain_db=edge_db rise=1
-meas ac high_hz when gain_db=edge_db fall=1
-let f0_hz = sqrt(low_hz * high_hz)
-echo "f0_hz = $&f0_hz"
+.include $ROOT/benches/f0.ctl
 alter vfrequency dc=$&f0_hz
 
 * run the level sequence

@@ -79,7 +79,7 @@ transistors at tt (levels and step benches, schematic):
      - 3.8 periods
    * - 2
      - Q raised towards the settling limit so that the filter takes more
-       of the third harmonic: G_L tail 225 nA, G_H 30 nA, IbN ibias/120
+       of the third harmonic: G_L tail 225 nA, G_H 30 nA, IbN about ibias/120
      - 3.53
      - 11.57 dB
      - 9.9%

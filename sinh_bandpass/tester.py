@@ -85,8 +85,9 @@ class Session:
     """An interactive ngspice process driven through its pipe."""
 
     MARK = "@@tester-done@@"
-    FAILURES = re.compile(r"^(Error|ERROR|.*[Ff]atal|.*analysis .* failed|.*Timestep too small"
-                          r"|.*singular matrix|.*no convergence)")
+    # A transient operating point is no DC reading, so its fallback fails too.
+    FAILURES = re.compile(r"^(Error|ERROR|.*[Ff]atal|.*simulation\(s\) aborted|.*Timestep too small"
+                          r"|.*could not be simulated|.*Transient op started)")
 
     def __init__(self, deck, log):
         self.log = log
@@ -118,7 +119,11 @@ class Session:
         """Runs an operating point and returns one expression of it."""
         self.command("op")
         lines = self.command(f"let tester_value = {expression}")
-        lines += self.command("print tester_value")
+        return self.printed(lines + self.command("print tester_value"), expression)
+
+    @staticmethod
+    def printed(lines, expression):
+        """The number that 'print tester_value' wrote."""
         for line in lines:
             match = re.match(r"\s*tester_value\s*=\s*(\S+)\s*$", line)
             if match:
@@ -133,15 +138,7 @@ class Session:
         self.command(f"tran 10u {stop:g} 0 10u")
         self.command(f"let tester_wave = {expression}")
         lines = self.command(f"meas tran tester_value avg tester_wave from={start:g} to={stop:g}")
-        lines += self.command("print tester_value")
-        for line in lines:
-            match = re.match(r"\s*tester_value\s*=\s*(\S+)\s*$", line)
-            if match:
-                try:
-                    return float(match.group(1))
-                except ValueError:
-                    break
-        raise TesterError(f"no mean of {expression}: {lines}")
+        return self.printed(lines + self.command("print tester_value"), expression)
 
     def close(self):
         try:

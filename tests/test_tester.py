@@ -66,3 +66,28 @@ def test_code_range_is_checked():
     channel = tester.Channel(session=None, supply=1.8)
     with pytest.raises(tester.TesterError):
         channel.write_code("gl", 32)
+
+
+def test_printed_value_is_read():
+    lines = ["ngspice 12 -> print tester_value", "tester_value = -2.731e-04"]
+    assert tester.Session.printed(lines, "v(out)") == pytest.approx(-2.731e-4)
+
+
+@pytest.mark.parametrize("lines", [[], ["tester_value = nan-ish"], ["Error: no such vector out"],
+                                   ["tester_value ="]])
+def test_missing_or_garbled_value_fails(lines):
+    with pytest.raises(tester.TesterError):
+        tester.Session.printed(lines, "v(out)")
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector out", "doAnalyses: TRAN:  Timestep too small; time = 1e-3",
+                                  "op simulation(s) aborted", "Note: Transient op started"])
+def test_simulator_failures_are_recognised(line):
+    assert tester.Session.FAILURES.match(line.strip())
+
+
+@pytest.mark.parametrize("line", ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+                                  "Warning: singular matrix:  check node x.gp",
+                                  "Note: True gmin stepping completed"])
+def test_ordinary_lines_are_not_failures(line):
+    assert not tester.Session.FAILURES.match(line)
