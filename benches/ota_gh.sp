@@ -69,6 +69,10 @@ foreach vend $&vlow $&vhigh
 end
 alter vout dc = 0.9
 
+* ngspice reaches the lone OTA's operating point with the switches open
+* only through its transient fallback, which leaves the gates off their DC
+* values. The small-signal figures below are taken around it, and the gate
+* voltages are read after the 20 ms transient instead.
 alter vsettle pwl = [ 0 0 1 0 ]
 
 * effective transconductances, gate gain and attenuator corner
@@ -124,13 +128,6 @@ foreach side 1 2
   end
 end
 
-* floating gates from the same operating point
-op
-let vgp_err_mv = (v(x1.gp) - v(inp)) * 1e3
-let vgn_err_mv = (v(x1.gn) - v(inn)) * 1e3
-echo vgp_err_mv = $&vgp_err_mv
-echo vgn_err_mv = $&vgn_err_mv
-
 * release settle after 1 ms and hold for 20 ms
 alter vsettle pwl = [ 0 $supply 1m $supply 1.01m 0 ]
 tran 10u 21m
@@ -140,6 +137,10 @@ meas tran gate_n_end find v(x1.gn) at=21m
 meas tran out_end find i(vout) at=21m
 let idd_tran_na = -supply_avg * 1e9
 let settle_step_mv = (gate_p_end - gate_n_end) * 1e3
+let vgp_err_mv = (gate_p_end - 0.9) * 1e3
+let vgn_err_mv = (gate_n_end - 0.9) * 1e3
+echo vgp_err_mv = $&vgp_err_mv
+echo vgn_err_mv = $&vgn_err_mv
 let offset_mv = out_end / ($gm_pair * 1e-6) * 1e3
 echo idd_tran_na = $&idd_tran_na
 echo settle_step_mv = $&settle_step_mv

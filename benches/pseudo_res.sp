@@ -1,5 +1,6 @@
 pseudo-resistor stack of three units
 
+* gmin below the stack's own conductance, so that the reading is the stack's
 .option gmin=1e-15
 
 * stack of three units from 0.9 V

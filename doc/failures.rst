@@ -41,8 +41,11 @@ then has less than 1e-14 S to any node, below the solver's pivot tolerance.
 The benches run with gmin at 1e-13 S, which converges at every corner with
 the gates within 1 mV of their nodes. Because every junction on a floating
 gate now lies between stack nodes, gmin shunts the stacks but pulls no gate
-towards a rail. The powerup bench returns to 1e-15 S for its transients,
-which start from uic.
+towards a rail. The powerup bench then failed at ss_cold in every form
+that started from a powered-down state (uic from 0 V, a supply ramp from
+0 V, gmin of 1e-14 or 1e-15 S), because a circuit with no current in it is
+just as ill-conditioned. It now starts from the operating point with settle
+high and vx held on a rail by an initial condition.
 
 Transient stopped at the release of settle
 ------------------------------------------

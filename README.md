@@ -52,7 +52,7 @@ The project needs the `signoff` command, which is installed on the machine image
 
 You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice and signoff on the path, and Python 3 with the packages in requirements.txt (numpy, scipy, pytest, matplotlib). `.ci/run` installs the Python packages into `.venv` and runs everything below.
 
-The main job is the levels bench at the typical corner, which trims the channel and measures compression and distortion at f0:
+The main job is the levels bench at the typical corner, which trims the channel and measures compression and distortion at f0 (add `SAMPLES=20` for the mismatch samples of the HD2 row):
 
     make sim BENCH=levels CORNER=tt
 
@@ -84,7 +84,7 @@ The production trim (`python3 -m sinh_bandpass.tester`) runs at 27 C with vin at
 
 ## Simulation settings
 
-Every bench runs with `gmin=1e-13` and Gear integration. ngspice finds no DC operating point for the channel with the gate switches open at a smaller gmin, because a floating gate then has less than 1e-14 S to any other node. Every junction on a floating gate sits between stack nodes, so gmin shunts the stacks (about 1e13 ohm per junction) but pulls no gate towards a rail. The attenuator corners stay below 1 Hz, far below the band. The powerup bench, which shows how long the gates take to settle without the settle pulse, runs its own transient with `gmin=1e-15`.
+Every bench runs with `gmin=1e-13` and Gear integration. ngspice finds no DC operating point for the channel with the gate switches open at a smaller gmin, because a floating gate then has less than 1e-14 S to any other node. Every junction on a floating gate sits between stack nodes, so gmin shunts the stacks (about 1e13 ohm per junction) but pulls no gate towards a rail. The attenuator corners stay below 1 Hz, far below the band. Because gmin also puts about 1e13 ohm across every stack junction, the powerup bench's run without a settle pulse shows a faster recovery than the real stacks, whose resistance reaches 1e14 to 1e15 ohm at tt and ss.
 
 ## Layout of the repository
 
