@@ -1,6 +1,6 @@
 ac response at fcode 4
 
-.include $ROOT/benches/channel.spice
+.include $ROOT/benches/channel.inc
 
 * settle high for the trim, low for the response
 vsettle settle 0 {vdd}

@@ -1,6 +1,6 @@
 level-dependent gain at f0
 
-.include $ROOT/benches/channel.spice
+.include $ROOT/benches/channel.inc
 
 * settle pulse at power-up; the tone starts at 1 ms, before settle falls at
 * 1.5 ms, so the input switch must keep it off the gates

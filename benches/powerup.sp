@@ -1,6 +1,6 @@
 power-up and gate reset
 
-.include $ROOT/benches/channel.spice
+.include $ROOT/benches/channel.inc
 
 * vx starts on a rail, as after the channel was off, with settle high for 5 ms
 .param vx_start=0

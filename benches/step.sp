@@ -1,6 +1,6 @@
 envelope settling after 20 dB steps
 
-.include $ROOT/benches/channel.spice
+.include $ROOT/benches/channel.inc
 
 * settle pulse at power-up, then 5, 50, 500, 50 and 5 mVpp in whole periods
 * from 1 ms on; each level changes at a zero crossing of the tone

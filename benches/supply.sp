@@ -1,6 +1,6 @@
 supply current at fcode 4
 
-.include $ROOT/benches/channel.spice
+.include $ROOT/benches/channel.inc
 
 * settle pulse at power-up, input at vref
 vsettle settle 0 dc {vdd} pwl(0 {vdd} 0.5m {vdd} 0.51m 0)

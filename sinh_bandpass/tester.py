@@ -150,7 +150,7 @@ class Session:
 
 
 def write_deck(path, root, header, netlist):
-    with open(os.path.join(root, "benches", "channel.spice")) as handle:
+    with open(os.path.join(root, "benches", "channel.inc")) as handle:
         fixture = handle.read().replace("$ROOT", root)
     with open(path, "w") as handle:
         handle.write("production trim of sinh_bandpass\n")

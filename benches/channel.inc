@@ -1,4 +1,4 @@
-* channel under test with its bench sources
+* channel under test with its bench sources, included by the decks
 
 .include $ROOT/spice/wire_load.spice
 .include $ROOT/spice/core.spice
