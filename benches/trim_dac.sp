@@ -1,6 +1,6 @@
 trim_dac testbench
 
-.param scale=0.4
+.param scale=0.451
 
 * supply, and the full-scale current from its own source
 vsupply vdd 0 {vdd}
@@ -30,7 +30,7 @@ xdut ibias b0 b1 b2 b3 b4 outp outn vdd 0 trim_dac
 set num_threads=1
 option gmin=1e-15
 
-* full scale of G_L (8 nA)
+* full scale of G_L (9 nA)
 dc vcode 0 31 1
 let ibias = @bbias[i]
 let diff = i(voutp) - i(voutn)
@@ -48,8 +48,8 @@ let gl_fullscale_ratio = total[16]/ibias
 print gl_code0_na gl_code16_na gl_code31_na gl_code16_lsb
 print gl_dnl_max_lsb gl_step_min_lsb gl_fullscale_ratio
 
-* full scale of G_H (2.2 nA)
-alterparam scale=0.11
+* full scale of G_H (3.6 nA)
+alterparam scale=0.18
 reset
 dc vcode 0 31 1
 let ibias = @bbias[i]
@@ -69,7 +69,7 @@ print gh_code0_na gh_code16_na gh_code31_na gh_code16_lsb
 print gh_dnl_max_lsb gh_step_min_lsb gh_fullscale_ratio
 
 * G_L full scale with the diode nodes 0.7 V below the supply
-alterparam scale=0.4
+alterparam scale=0.451
 reset
 alter voutp dc=0.7
 alter voutn dc=0.7

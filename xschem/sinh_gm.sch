@@ -90,7 +90,7 @@ C {lab_pin.sym} 580 600 0 1 {name=l34 lab=mirror}
 C {lab_pin.sym} 620 570 0 0 {name=l35 lab=vn_foot}
 C {lab_pin.sym} 620 600 0 0 {name=l36 lab=vdd}
 T {cascode into vn} 660 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M10 L=8 W=20 nf=1 mult=19
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M10 L=8 W=20 nf=1 mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -98,8 +98,8 @@ C {lab_pin.sym} 920 -30 0 0 {name=l37 lab=vn}
 C {lab_pin.sym} 880 0 0 1 {name=l38 lab=vn}
 C {lab_pin.sym} 920 30 0 0 {name=l39 lab=vref}
 C {lab_pin.sym} 920 0 0 0 {name=l40 lab=vss}
-T {nfet replica, 19 sinh units, one more than M11 for its lower drain voltage} 960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M11 L=4 W=40 nf=1 mult=18
+T {nfet replica, 15 sinh units} 960 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M11 L=0.5 W=200 nf=1 mult=22
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 920 230 0 0 {name=l41 lab=vp}
 C {lab_pin.sym} 880 200 0 1 {name=l42 lab=vp}
 C {lab_pin.sym} 920 170 0 0 {name=l43 lab=vref}
 C {lab_pin.sym} 920 200 0 0 {name=l44 lab=vref}
-T {pfet replica, 18 sinh units, own nwell on vref} 960 180 0 0 0.2 0.2 {}
+T {pfet replica, 22 sinh units, shares the nwell on vref} 960 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M12 L=8 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -117,7 +117,7 @@ C {lab_pin.sym} 1180 0 0 1 {name=l46 lab=vn}
 C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=vout}
 C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=vss}
 T {sinh nfet, W/L 2.5 keeps vn below vdd at ss} 1260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M13 L=4 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M13 L=0.5 W=200 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -125,5 +125,5 @@ C {lab_pin.sym} 1220 230 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1180 200 0 1 {name=l50 lab=vp}
 C {lab_pin.sym} 1220 170 0 0 {name=l51 lab=vout}
 C {lab_pin.sym} 1220 200 0 0 {name=l52 lab=vref}
-T {sinh pfet, W/L 10 matches its large-signal slope to the nfet at tt} 1260 180 0 0 0.2 0.2 {}
-T {2 nA in each replica, IbN = ibias / 98} -400 300 0 0 0.25 0.25 {}
+T {sinh pfet, W/L 400 at L 0.5: at this density its source slope follows the nfet's from 0 C to 70 C} 1260 180 0 0 0.2 0.2 {}
+T {2 nA in each replica; the 15:22 replicas make the pfet half 0.68 of the nfet half, the best balance of HD2 over the three corners} -400 300 0 0 0.25 0.25 {}
