@@ -11,3 +11,6 @@ let f0_hz = sqrt(low_hz * high_hz)
 echo "f0_hz = $&f0_hz"
 echo "gain_db = $&peak_db"
 set f0 = "$&f0_hz"
+
+* settle high again, so that a later transient starts from the reset gates
+alter vsettle dc=$supply

@@ -52,5 +52,10 @@ meas ac phase_margin_deg find phase_deg when loop_db=0 fall=1
 echo "loop_dc_db = $&dc_loop_db"
 echo "unity_hz = $&unity_hz"
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* the crossover lies below the band, where gmin shunts the gate stacks, so
+* report how far the loop gain stays below one from 100 Hz to 10 kHz
+meas ac inband_loop_db max loop_db from=100 to=10k
+echo "inband_loop_db = $&inband_loop_db"
 .endc
 .end

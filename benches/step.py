@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 from sinh_bandpass import measure
 
-START = 1e-3
+START = 5.5e-3
 # level changes, in periods of f0 from START
 UP = [(20, 35), (35, 50)]
 DOWN = [(50, 65), (65, 85)]

@@ -1,19 +1,24 @@
 * production trim search at 27 C
 * Every reading is a DC operating point with settle high, so each gate sits
-* on its node as after a settle pulse. Raising gl_trim lowers vx and raising
-* gh_trim raises vout. Shell variables carry values across the operating
-* points, because each op starts a plot of its own.
+* on its node as after a settle pulse. Raising gl_trim lowers vx against
+* vout and raising gh_trim raises vout. Shell variables carry values across
+* the operating points, because each op starts a plot of its own.
 set corner_temp = $temp
 option temp=27
 let supply_level = @vdd[dc]
 set supply = "$&supply_level"
 
-* search gl_trim on vx
+* search gl_trim on vx against vout, both read through the same follower
+* vout does not move with gl_trim, so one reading of it serves the search.
+alter vprobe dc=0
+op
+let vout_reading = v(out)
+set vout_reading = "$&vout_reading"
 alter vprobe dc=$supply
 foreach source vgl4 vgl3 vgl2 vgl1 vgl0
   alter $source dc=$supply
   op
-  let reading = v(out) - v(outref)
+  let reading = v(out) - $vout_reading
   if reading < 0
     alter $source dc=0
   end

@@ -36,12 +36,20 @@ def read_columns(path, columns):
 
 
 def read_trace(path):
-    """Reads 'time value' pairs (ngspice wrdata of one vector)."""
+    """Reads 'time value' pairs (ngspice wrdata of one vector).
+
+    Steps shorter than the printed precision repeat a time stamp; only the
+    last sample of such a run is kept. A time that goes back fails.
+    """
     data = read_columns(path, 2)
     time, value = data[:, 0], data[:, 1]
-    if np.any(np.diff(time) <= 0):
+    steps = np.diff(time)
+    if np.any(steps < 0):
         raise MeasurementError(f"{path}: time does not increase")
-    return time, value
+    keep = np.append(steps > 0, True)
+    if keep.sum() < 2:
+        raise MeasurementError(f"{path}: fewer than two distinct times")
+    return time[keep], value[keep]
 
 
 def resample(time, value, start, stop, points):

@@ -8,10 +8,11 @@ import sys
 
 BITS = 5
 MIDSCALE = 1 << (BITS - 1)
+TOP_CODE = (1 << BITS) - 1
 TRIM_TEMP = 27.0
-SETTLE_PULSE = 0.5e-3
-RELEASED_FROM = 4e-3
-RELEASED_TO = 5e-3
+SETTLE_PULSE = 5e-3
+RELEASED_FROM = 9e-3
+RELEASED_TO = 10e-3
 
 
 class TesterError(RuntimeError):
@@ -57,6 +58,14 @@ class Channel:
         self.pin("settle", True)
         return self.session.value("v(out) - v(outref)")
 
+    def read_released(self, expression):
+        """An expression at the operating point with the gates released."""
+        self.pin("settle", False)
+        try:
+            return self.session.value(expression)
+        finally:
+            self.pin("settle", True)
+
     def node(self, expression):
         return self.session.value(expression)
 
@@ -68,10 +77,13 @@ def trim(channel):
     channel.pin("probe", False)
     untrimmed = channel.read()
 
-    # null vx with gl_trim; a higher code lowers vx
+    # null vx against vout with gl_trim; a higher code lowers vx - vout
+    # Both are read through the same follower, so its offset drops out. vout
+    # does not move with gl_trim, so its reading at mid-scale serves for the
+    # whole search.
     channel.pin("probe", True)
-    gl_code = successive_approximation(lambda code: channel.write_code("gl", code), channel.read,
-                                       rising=False)
+    gl_code = successive_approximation(lambda code: channel.write_code("gl", code),
+                                       lambda: channel.read() - untrimmed, rising=False)
 
     # null vout with gh_trim; a higher code raises vout
     channel.pin("probe", False)
@@ -133,12 +145,16 @@ class Session:
                     break
         raise TesterError(f"no value of {expression}: {lines}")
 
-    def average(self, expression, start, stop):
-        """Runs the power-up transient and returns the mean of an expression."""
-        self.command(f"tran 10u {stop:g} 0 10u")
-        self.command(f"let tester_wave = {expression}")
-        lines = self.command(f"meas tran tester_value avg tester_wave from={start:g} to={stop:g}")
-        return self.printed(lines + self.command("print tester_value"), expression)
+    def averages(self, expressions, start, stop):
+        """Runs the power-up transient and returns the mean of each expression."""
+        self.command(f"tran 20u {stop:g} 0 20u")
+        means = []
+        for expression in expressions:
+            self.command(f"let tester_wave = {expression}")
+            self.command("unlet tester_value")
+            lines = self.command(f"meas tran tester_value avg tester_wave from={start:g} to={stop:g}")
+            means.append(self.printed(lines + self.command("print tester_value"), expression))
+        return means
 
     def close(self):
         try:
@@ -149,13 +165,28 @@ class Session:
         self.process.wait(timeout=60)
 
 
+def subcircuits(path):
+    """Names of the subcircuits that a SPICE file defines."""
+    with open(path) as handle:
+        return {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt")}
+
+
 def write_deck(path, root, header, netlist):
+    """The bench fixture around the cells of the netlist. The fixture's own
+    includes of cells that the netlist brings are left out, so the drawn core
+    is the extracted one."""
+    cells = subcircuits(netlist)
     with open(os.path.join(root, "benches", "channel.inc")) as handle:
-        fixture = handle.read().replace("$ROOT", root)
+        lines = handle.read().replace("$ROOT", root).splitlines()
+    kept = []
+    for line in lines:
+        if line.startswith(".include ") and subcircuits(line.split(None, 1)[1]) <= cells:
+            continue
+        kept.append(line)
     with open(path, "w") as handle:
         handle.write("production trim of sinh_bandpass\n")
         handle.write(f".include {header}\n.include {netlist}\n")
-        handle.write(fixture)
+        handle.write("\n".join(kept) + "\n")
         handle.write(f"vsettle settle 0 dc {{vdd}} pwl(0 {{vdd}} {SETTLE_PULSE:g} {{vdd}} "
                      f"{SETTLE_PULSE + 10e-6:g} 0)\n")
         handle.write("vsignal signal 0 0.9\n.end\n")
@@ -186,20 +217,24 @@ def main():
             gl_code, gh_code, untrimmed, residual = trim(channel)
             print(f"trim: gl_trim {gl_code}, gh_trim {gh_code}", flush=True)
 
-            # power up at the reading temperature: settle pulse, then 4 ms
-            # with the gates released
+            # read at the run's temperature: the operating point with the gates
+            # released, which the gates drift to, then 4 ms after a settle pulse
             session.command(f"option temp={args.temp}")
-            offset = session.average("v(xdut.vout) - v(vref)", RELEASED_FROM, RELEASED_TO)
-            pins = session.average("v(out) - v(outref)", RELEASED_FROM, RELEASED_TO)
+            settled = channel.read_released("v(xdut.vout) - v(vref)")
+            released, pins = session.averages(["v(xdut.vout) - v(vref)", "v(out) - v(outref)"],
+                                              RELEASED_FROM, RELEASED_TO)
         finally:
             session.close()
 
     print(f"gl_code = {gl_code}")
     print(f"gh_code = {gh_code}")
+    print(f"code_margin = {min(gl_code, gh_code, TOP_CODE - gl_code, TOP_CODE - gh_code)}")
     print(f"untrimmed_mv = {1000 * untrimmed:.4f}")
     print(f"residual_pins_mv = {1000 * residual:.4f}")
     print(f"released_pins_mv = {1000 * pins:.4f}")
-    print(f"offset_mv = {1000 * abs(offset):.4f}")
+    print(f"released_mv = {1000 * released:.4f}")
+    print(f"settled_mv = {1000 * settled:.4f}")
+    print(f"offset_mv = {1000 * max(abs(released), abs(settled)):.4f}")
     return 0
 
 

@@ -98,10 +98,16 @@ def test_worst_rejects_nan():
 
 
 @pytest.mark.parametrize("name", ["garbled_trace.txt", "three_columns.txt", "empty_trace.txt",
-                                  "no_such_file.txt"])
+                                  "no_such_file.txt", "time_goes_back.txt"])
 def test_bad_traces_fail(name):
     with pytest.raises(measure.MeasurementError):
         measure.read_trace(os.path.join(CASES, name))
+
+
+def test_repeated_time_keeps_the_last_sample():
+    time, value = measure.read_trace(os.path.join(CASES, "repeated_time.txt"))
+    assert list(time) == [0.0, 1e-05, 2e-05]
+    assert list(value) == [0.9, 0.902, 0.903]
 
 
 @pytest.mark.parametrize("name", ["two_f0.log", "failed_f0.log", "no_such_file.log"])

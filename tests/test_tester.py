@@ -41,18 +41,27 @@ def test_search_nulls_both_offsets(vx_offset, vout_offset):
     assert abs(residual) <= channel.gh_step
     assert abs(channel.read()) <= channel.gh_step
 
-    # vx was nulled with gh_trim at mid-scale
+    # vx was nulled against vout, whatever gh_trim is
     channel.write_code("gh", 16)
     channel.pin("probe", True)
-    assert abs(channel.read()) <= channel.gl_step
+    vx = channel.read()
+    channel.pin("probe", False)
+    assert abs(vx - channel.read()) <= channel.gl_step
 
 
 def test_search_finds_exact_codes():
-    # vx reads 2.2 mV - 0.5 mV x gl_trim during its search, vout
+    # vx - vout reads 4.85 mV - 0.5 mV x gl_trim during its search, vout
     # -10.65 mV + 0.5 mV x gh_trim
     channel = Model(vx_offset=-0.0029, vout_offset=-0.0029)
     gl_code, gh_code, _, _ = tester.trim(channel)
-    assert (gl_code, gh_code) == (4, 21)
+    assert (gl_code, gh_code) == (9, 21)
+
+
+def test_gl_search_ignores_the_vout_offset():
+    # a search of vx against vref would take in the 6 mV of vout and end on 28
+    channel = Model(vx_offset=0.0, vout_offset=0.006)
+    gl_code, _, _, _ = tester.trim(channel)
+    assert gl_code == 15
 
 
 def test_search_direction_matters():
