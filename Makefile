@@ -10,9 +10,9 @@ SAMPLES ?= 0
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test signoff clean
+.PHONY: all netlists layout extract picture sim test signoff crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -24,8 +24,33 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-sim: netlists
+# the drawn core: one Magic script places and wires every device
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+extract: netlists layout
+	signoff extract signoff/core.toml core
+
+# the committed picture of the layout, made with KLayout's Python module
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
+
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# crossings of the ranges, outside CI; figures go into doc/crossings.rst
+CROSSINGS := slow_cold,fast_hot_low,ss_rc_low,ff_rc_high
+
+crossings: netlists
+	signoff sim crossings/crossings.toml ota_gl ota_gh sinh_gm input_switch trim_dac bias_mirror buffer stability \
+		--corner $(CROSSINGS) --schematic --out build/crossings/blocks
+	signoff sim crossings/crossings.toml ac levels --corner fast_hot_low --schematic --out build/crossings/channel
 
 clean:
 	rm -rf build
@@ -33,5 +58,6 @@ clean:
 test:
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)

@@ -1,6 +1,9 @@
 * channel under test with its bench sources, included by the decks
 
-.include $ROOT/spice/wire_load.spice
+.include $ROOT/build/xschem/input_switch.spice
+.include $ROOT/build/xschem/trim_dac.spice
+.include $ROOT/build/xschem/bias_mirror.spice
+.include $ROOT/build/xschem/buffer.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/sinh_bandpass.spice
 

@@ -23,7 +23,4 @@ xgl vx vout vout ib_gl settle trim_gl_p trim_gl_n vdd vss ota_gl
 
 * sinh damping across vout
 xsinh vout vref ib_sinh vdd vss sinh_gm
-
-* estimated wiring until the core is drawn
-xwires plate vx vout vss wire_load
 .ends core
