@@ -17,6 +17,9 @@ set gain = "$&gain"
 
 * output noise from 100 Hz to 10 kHz, referred to the input by the gain at f0
 * the integrated noise is in the last plot that noise makes
+* ngspice runs no noise analysis on its KLU solver, which the sign-off
+* options select, so this analysis goes back to Sparse 1.3
+option sparse
 alter vsettle dc=0
 noise v(out) vsignal dec 50 100 10k
 let output_uvrms = 1e6 * onoise_total

@@ -94,9 +94,9 @@ the first review, and C1 to C4 from a second review of the plan.
      - Kind models runs no DRC, LVS or extraction, and a layout fault of one
        CL unit is below LVS tolerance.
      - Layout never judged
-     - The drawn core gets a configuration of kind analog. Its layout fault
+     - The drawn core has a configuration of kind analog. Its layout fault
        draws the G_L vx coupling group with 4 units instead of 5.
-     - Not built yet (pending)
+     - core configuration (drc, lvs, pex, compression_core_db, fault)
    * - R9
      - Eleven minimum MIM units on G_H are about 100 fF, and the gate, stack
        and wiring add 30 to 80 fF, so f0 lands 11% to 25% low.
@@ -139,6 +139,61 @@ the first review, and C1 to C4 from a second review of the plan.
      - Compression and noise are both required with the extracted core, but
        only one row was planned for the drawn core.
      - Rows never judged on layout
-     - Both the levels and noise benches are to run with the extracted core
-       at every corner. The core is not drawn yet.
-     - Pending
+     - The core is drawn, and the channel configuration gives it its layout,
+       so every channel row runs with the extracted core at every corner.
+     - compression_db, noise_mvrms (extracted core), compression_core_db
+   * - F1
+     - The G_L search nulled vx against vref, but at DC vx sits one G_H
+       offset plus one G_L offset away from vref, so gl_trim ended on 0 or 31
+       in 10 of 20 samples at tt.
+     - Trim does not do its job
+     - gl_trim nulls vx against vout: each trial code reads out with probe
+       high and with probe low, through the same follower. The trim bench
+       reports the codes' distance from the rails.
+     - trim_code_margin (20 samples at every corner)
+   * - F2
+     - With no mismatch, HD2 at 0.5 Vpp was 3.26% at ss_cold and 1.90% at
+       ff_hot, and the row ran its samples at tt only.
+     - Binding row missed at a corner
+     - The sinh pfet was redesigned (W 200 L 0.5, 22 replica copies) so that
+       its source slope tracks the nfet's over temperature. At ff_hot the
+       gate switches of G_H rectify the vout swing, which moves vout off the
+       sinh centre. The row stays open (failures.rst).
+     - hd2_pct (20 samples at every corner), pending
+   * - F3
+     - The levels bench took its transient operating point with settle low,
+       and the step bench's settle pulse was 0.5 ms.
+     - Benches do not follow the product's sequence
+     - The f0 search sets settle high again after its ac run, and every
+       transient bench gives the 5 ms pulse.
+     - levels, step, supply, tone_release_offset_mv
+   * - F4
+     - The ideal node equations give THD of 10.4% or more wherever
+       compression reaches 10 dB and the step down settles in five periods.
+     - Row out of reach
+     - thd_pct is locked as out of reach, with one record for each of its
+       three attempts in doc/attempts. It stays printed as unmet with its
+       best figure.
+     - thd_pct
+   * - F5
+     - The G_L follower loop crosses unity near 1 Hz, where gmin shunts the
+       gate stacks, so its margin says nothing about the band.
+     - Figure misread
+     - The stability bench prints the crossover and the largest loop gain
+       from 100 Hz to 10 kHz beside the margin, and the README says what the
+       margin covers.
+     - phase_margin_deg (stability bench figures)
+   * - F6
+     - After the settle release vout drifts, so the offset read 4 ms after
+       the release is a snapshot.
+     - Figure not the settled offset
+     - The trim bench also reads the operating point with settle low, which
+       the gates drift to, and the offset figure is the worse of the two.
+     - offset_mv, offset_range_mv
+   * - F7
+     - f0 at ss_cold was 770 Hz on the schematic, 20 Hz above its limit, and
+       the drawn core lowers f0 at every corner.
+     - Binding row at risk with the extracted core
+     - f0 is centred with the extracted core by the bias mirror's copies for
+       G_H, G_L and the sinh element.
+     - f0_hz (extracted core)

@@ -30,6 +30,18 @@ tails and the sinh current were raised by 1.28 (G_L 275 nA, G_H 24 nA, IbN
 ibias/98), which keeps Q and c and moved f0 to 947 Hz at tt, 776 Hz at
 ss_cold and 1127 Hz at ff_hot.
 
+Centre frequency low with the extracted core
+--------------------------------------------
+
+The drawn core put f0 at 880 Hz at tt, 726 Hz at ss_cold and 1015 Hz at
+ff_hot (ac bench, extracted core), below the 750 Hz limit at ss_cold. The
+wiring of the attenuators' top plates and the gates adds about 10% to each
+ground side, so both attenuations grew, and vx and vout gained wiring
+capacitance. The bias mirror's copies for G_H, G_L, the sinh element and
+both trim DACs were raised by 1.128, which scales GH, GLf, GLd and IbN
+alike, so Q and c stay. f0 is now 984 Hz at tt, 812 Hz at ss_cold and
+1134 Hz at ff_hot (ac bench, extracted core), 8% and 9% inside the limits.
+
 No operating point with the gate switches open
 ----------------------------------------------
 
@@ -53,6 +65,42 @@ Transient stopped at the release of settle
 At ss_cold the levels transient stopped with a time step too small at vx
 while settle fell (10 us edge at 0.5 ms). The benches use Gear integration,
 which passes the edge at every corner.
+
+Transient stopped at the release of settle in one mismatch sample
+-----------------------------------------------------------------
+
+With the drawn core and the 5 ms settle pulse, sample 2 of the 20 ss_cold
+samples of the levels bench stopped in its small-tone transient with a time
+step too small at 5.00465 ms, with settle at 0.87 V on its way down. There
+the middle nodes of the gate switch pairs follow settle down by gate
+coupling (G_L's by 80 mV within 1.5 us) and the input switch's inverter
+starts to turn, so vx moves by 10 mV within 1 us. The accepted point before
+the failure left Newton's method with no solution at any step size; the
+other 19 samples and the nominal run passed the same edge. A slower edge
+(50 us) and first-order Gear did not help; a truncation error tolerance of
+1 instead of ngspice's 7 makes the integrator take shorter steps into the
+edge, and all 20 samples then run (HD2 from 0.34% to 1.87%, levels bench,
+`signoff sim signoff/sinh_bandpass.toml levels --corner ss_cold --samples
+20`, extracted core). Every bench now runs with trtol=1, which costs about
+11% of the levels bench's time.
+
+Sign-off run too long for continuous integration
+------------------------------------------------
+
+With the extracted core, the channel's sign-off run took 28 min 45 s on
+8 cores (`signoff run signoff/sinh_bandpass.toml`), so CI with the core's run
+and the setup passed 30 min. The levels bench (63 runs) and the trim bench
+(180 runs) took nearly all of it, and with eight at once each run took
+about 1.8 times as long as alone (the cause was not measured). A shorter
+time step bought nothing (the large tone's transient at T/128 took as long as
+at T/192, because the truncation error sets the step). ngspice's KLU solver
+in place of Sparse 1.3 cut the simulation part of the run from 1689 s to
+1128 s. ngspice runs no noise analysis on KLU, so the first run with it lost
+all three noise runs ("Noise simulation is not (yet) supported with 'option
+KLU'"); the noise bench now switches to Sparse 1.3 for its noise analysis.
+It then gives 0.717, 0.679 and 0.820 mVrms at tt, ss_cold and ff_hot
+(extracted core), within 0.001 mVrms of the run before at ss_cold and
+ff_hot.
 
 THD at 0.5 Vpp above the specification
 --------------------------------------
@@ -98,20 +146,85 @@ transistors at tt (levels and step benches, schematic):
 Attempt 3 bought 2.4 points of THD with 0.9 dB of compression and leaves
 no margin for the 0.4 dB that the compression loses at ff_hot, and both
 later attempts sit within 0.25 periods of the settling limit. The design
-point of attempt 1 is kept. The row stays pending with its best figure on
-the kept design, 10.6% at ff_hot.
+point of attempt 1 is kept, and each attempt has its own record in
+doc/attempts. The row is locked as out of reach and stays pending with its
+best figure on the kept design, now 11.4% at ff_hot with the extracted core
+(levels bench).
 
-HD2 at the slow corner
-----------------------
+HD2 at 0.5 Vpp over the corners
+-------------------------------
 
-HD2 at 0.5 Vpp is 0.51% at tt and 1.43% at worst over 20 mismatch samples,
-but 3.26% at ss_cold and 1.90% at ff_hot with no mismatch (levels bench,
-schematic). The sinh_gm block bench shows why: at ss_cold the pfet half
-gives 0.59 of the ideal sinh current at +100 mV and the nfet half 0.70 at
--100 mV, and at ff_hot the imbalance turns the other way (0.90 against
-0.78). The pfet was sized to balance the two halves at tt, and no single
-size balances both corners. The first buffer followers (W4 L4) also put
-1.26 mV sigma into out - outref, which the trim copies onto vout, and HD2
-then reached 2.2% in 2 of 20 samples at tt. The followers are now W10 L10
-with W8 L16 sinks (0.51 mV sigma), which brought the worst sample to 1.43%.
-HD2 at ss_cold stays listed as missed.
+HD2 at 0.5 Vpp (at most 2%) is missed at tt and ff_hot and stays pending.
+The first cut balanced the two sinh halves at tt alone: with no mismatch
+HD2 was 0.51% at tt, 3.26% at ss_cold and 1.90% at ff_hot (levels bench,
+schematic). The sinh block bench showed why. The pfet half's source slope,
+with its body held on vref, rises from 0.68/UT at 0 C to 0.86/UT at 70 C,
+while the nfet's stays near 0.87/UT, so no single size balances both ends.
+A sweep of the two halves alone (drain currents against vout at five
+corners, fed to the ideal node equations) found that a pfet at W/L 400 and
+short L keeps one balance from 0 C to 70 C. Three designs built on it were
+run on transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - HD2 tt
+     - HD2 ss_cold
+     - HD2 ff_hot
+   * - 1
+     - sinh pfet W 400 L 1, replicas 2 nfet and 3 pfet copies at 0.27 nA
+       each (ibias 2.7 nA)
+     - 4.28%
+     - 3.16%
+     - 2.56%
+   * - 2
+     - sinh pfet W 200 L 0.5, replicas 15 nfet and 26 pfet copies at 2 nA,
+       and a third switch that holds the middle of every gate switch pair
+       on vref while settle is low
+     - 0.53%, 2.30% worst of 20 samples
+     - 1.00%, 10 of 20 samples stopped
+     - 0.46%, 2.68% worst of 20 samples
+   * - 3 (kept)
+     - attempt 2 without the hold switch, pfet replicas swept from 19 to 30
+       copies, 22 kept
+     - 1.98% schematic, 2.39% extracted
+     - 0.66% schematic, 0.88% extracted
+     - 2.26% schematic, 3.00% extracted
+
+Attempt 1 balanced the static curves at every corner (ratio asymmetry at
+100 mV within 0.014), but 0.27 nA leaves vn and vp so weakly driven that the
+sinh devices' overlap capacitance couples about 0.5% of vout onto their
+gates. Bypass capacitors of 10 pF brought tt to 0.96%, and would take 48 ms
+to charge at power-up. Attempt 2 raised the replica currents to 2 nA with
+more copies. It also showed what limits the rest. With an ideal, symmetric
+sinh element the channel still gives 3.2% HD2 at ff_hot, because at 70 C
+the junctions of G_H's gate switches rectify the vout swing and pump charge
+onto the gate, which moves vout's mean by -4.7 mV within the 40 periods of
+the bench. With those junction areas set to zero in a trial netlist HD2 fell
+to 0.65%. The hold switch cut the pumping, but it tied each gate towards
+vref through a junction whose leakage exceeds the stack's conductance: the
+offset read at the operating point with settle low reached 7.9 mV over
+5 samples at 27 C, and 10 of the 20 ss_cold samples stopped with a time step
+too small at the release, so it was taken out. Attempt 3 picks the replica
+count that balances the three corners, and vout's offset from the sinh
+centre after the release (+1.8 mV at tt, +0.3 mV at ss_cold and -7.2 mV at
+ff_hot with the extracted core, levels bench) decides the result. Runs: the
+levels bench at each corner, schematic for attempts 1 and 2, schematic and
+extracted core for attempt 3.
+
+Gate switches pump charge under a sustained tone
+------------------------------------------------
+
+This is a limit of the product rather than of a bench. Each floating gate's
+settle switch pair has two junctions that face each other across the pair's
+middle node. With a large swing on the input side, the middle node rectifies
+and about one junction saturation current flows onto the gate, which
+returns only through the pseudo-resistor stack. Within the 40 periods of the
+levels bench this moves vout's mean by -7.2 mV at ff_hot (extracted core).
+Over a tone that lasts longer than the stack's time constant (about 2 s at
+ff_hot and minutes at tt) the gate can move by a few thermal voltages. A
+settle pulse removes the pumped charge. A hold switch on the middle node
+stops the pumping but ties the gate to vref (attempt 2 above), so it is not
+used. No row covers tones longer than the benches, and this remains open.

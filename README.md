@@ -17,40 +17,81 @@ sinh_bandpass is one channel of a hearing-aid filter bank on SKY130 (sky130A). I
 
 G_L sees vx through 5 of 505 unit capacitors and vout through 1 of 505, so the gain at f0 ahead of the sinh element is about 5 (k = 5). Every floating gate has a pseudo-resistor stack to the node its coupling capacitor sees, so each attenuator passes DC with unity gain, and a pair of back-to-back switches across every stack resets the gates while settle is high.
 
+The sinh element's nfet (W 20 L 8, body on vss) and pfet (W 200 L 0.5, body on vref) take their gate voltages from 15 and 22 copies of themselves whose sources sit on vref, each fed with 2 nA. At W/L 400 the pfet's source slope follows the nfet's from 0 C to 70 C, and the 15:22 replicas set the balance of the two halves.
+
+The sinh block bench shows the two halves at each corner: each half's source slope in units of 1/UT, taken from 60 mV to 140 mV on its side of vref, and the gap between the two halves' currents at ±100 mV, each divided by IbN sinh(100 mV/UT). The first cut's gaps were -0.018, -0.127 and +0.104. Figures from `signoff sim signoff/sinh_bandpass.toml sinh_gm --corner tt,ss_cold,ff_hot --schematic` on 2026-12-23.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nfet half's source slope, 1/UT | 0.879 | 0.866 | 0.892 |
+| pfet half's source slope, 1/UT | 0.980 | 0.945 | 1.010 |
+| ratio asymmetry at ±100 mV | +0.031 | +0.028 | -0.039 |
+| zero-current point above vref | 4.7 mV | 4.2 mV | 6.6 mV |
+| IbN | 0.219 nA | 0.191 nA | 0.257 nA |
+
 ## Results
 
-The figures below come from the schematic, with every block as transistors, estimated wiring loads and no layout yet. Every figure is taken after the trim at 27 C. Rows that are not met stand in [signoff/pending](signoff/pending) with their reason.
+Every figure is taken after the trim at 27 C, at the three sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss devices, high resistors and capacitors, 1.62 V, 0 C; ff_hot: ff devices, low resistors and capacitors, 1.98 V, 70 C). Two runs made them, both on 2026-12-23:
 
-Figures from `signoff run signoff/sinh_bandpass.toml` on 2026-12-22, schematic. HD2 and the offsets are the worst of 20 fixed-seed mismatch samples at tt, with the nominal HD2 at the other corners given for reference. The offset at 0 C and 70 C is read after the trim at 27 C.
+- extracted: `signoff run signoff/sinh_bandpass.toml`, the channel with the drawn core extracted by Magic (capacitance only) and the trim DACs, bias mirror, buffer and input switch as schematics. Its verdict is SIGNOFF OPEN.
+- schematic: `signoff sim signoff/sinh_bandpass.toml ac levels step trim noise supply stability powerup --schematic`, every block from its schematic, with no wiring capacitance.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| compression, 5 mVpp to 0.5 Vpp | at least 10 dB | 11.35 dB | 11.42 dB | 10.96 dB | met |
-| THD at 0.5 Vpp | at most 5% | 11.0% | 11.6% | 10.6% | missed, pending |
-| HD2 at 0.5 Vpp | at most 2% | 1.43% (20 samples), 0.51% nominal | 3.26% nominal | 1.90% nominal | met at tt over mismatch; missed at ss_cold nominal, pending |
-| settling after a 20 dB step up | at most 5 periods | 1.63 | 1.44 | 1.69 | met |
-| settling after a 20 dB step down | at most 5 periods | 3.81 | 3.75 | 3.88 | met |
-| residual offset at 27 C | at most 10 mV | 3.27 mV | | | met |
-| residual offset at 0 C and 70 C | at most 35 mV | 3.36 mV | | | met |
-| f0 at fcode 4 | 750 Hz to 1250 Hz | 938 Hz | 770 Hz | 1115 Hz | met |
-| Q at fcode 4 | 1.5 to 4 | 2.84 | 2.78 | 2.89 | met |
-| input-referred noise, 100 Hz to 10 kHz | at most 1.5 mVrms | 0.73 mVrms | 0.67 mVrms | 0.83 mVrms | met (.noise estimate) |
-| noise, stretch | at most 0.7 mVrms | 0.73 mVrms | 0.67 mVrms | 0.83 mVrms | missed at tt and ff_hot, stretch |
-| supply current with iref | at most 1.5 uA | 0.83 uA | | | met |
-| G_L follower phase margin | at least 60 degrees | 134 | 131 | 130 | met |
-| vout offset with a tone at release | within 10 mV | 1.0 mV | -0.04 mV | -5.2 mV | met (own row) |
-| vout offset after power-up at fcode 1 | at most 10 mV | 1.45 mV | 0.05 mV | 1.19 mV | met (own row) |
-| model against transistors | at most 1 dB | | | | not built, pending |
+The stability bench builds the G_L follower from the blocks' schematics in both runs, so its two columns are the same.
 
-The same run reports the signoff verdict SIGNOFF OPEN: everything that failed is on the pending list. The planted fault (G_L's inputs swapped) is caught by the q row.
+Rows with samples give the worst of 20 fixed-seed mismatch samples at each corner; the offset at 0 C and 70 C is the worse of the two temperatures. Rows that are not met stand in [signoff/pending](signoff/pending) with their reason.
+
+| row | limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | status |
+|---|---|---|---|---|---|---|---|---|
+| compression, 5 mVpp to 0.5 Vpp | at least 10 dB | 11.59 dB | 12.22 dB | 11.77 dB | 12.16 dB | 11.02 dB | 11.57 dB | met |
+| THD at 0.5 Vpp | at most 5% | 11.9% | 12.2% | 12.2% | 12.4% | 11.1% | 11.4% | missed, out of reach, pending |
+| HD2 at 0.5 Vpp, worst of 20 samples | at most 2% | 3.47% | 3.16% | 1.77% | 1.87% | 3.50% | 4.30% | missed at tt and ff_hot, pending |
+| settling after a 20 dB step up | at most 5 periods | 1.44 | 1.44 | 1.38 | 1.38 | 1.62 | 1.69 | met |
+| settling after a 20 dB step down | at most 5 periods | 3.75 | 3.81 | 3.44 | 3.75 | 3.75 | 3.88 | met |
+| offset after the trim at 27 C, worst of 20 samples | at most 10 mV | 3.36 mV | 3.40 mV | 1.71 mV | 1.76 mV | 5.03 mV | 5.61 mV | met |
+| offset at 0 C and 70 C after the trim at 27 C, worst of 20 samples at each | at most 35 mV | 3.41 mV | 3.59 mV | 2.04 mV | 1.84 mV | 5.13 mV | 5.80 mV | met |
+| f0 at fcode 4 | 750 Hz to 1250 Hz | 1047 Hz | 984 Hz | 859 Hz | 812 Hz | 1244 Hz | 1134 Hz | met |
+| Q at fcode 4 | 1.5 to 4 | 2.71 | 2.90 | 2.65 | 2.74 | 2.77 | 2.94 | met |
+| input-referred noise, 100 Hz to 10 kHz | at most 1.5 mVrms | 0.75 mVrms | 0.72 mVrms | 0.69 mVrms | 0.68 mVrms | 0.85 mVrms | 0.82 mVrms | met (.noise estimate) |
+| noise, stretch goal | at most 0.7 mVrms | 0.75 mVrms | 0.72 mVrms | 0.69 mVrms | 0.68 mVrms | 0.85 mVrms | 0.82 mVrms | missed at tt and ff_hot (stretch goal) |
+| supply current with iref | at most 1.5 uA | 0.92 uA | 0.97 uA |  |  |  |  | met (tt only) |
+| G_L follower phase margin | at least 60 degrees | 130 | 130 | 127 | 127 | 127 | 127 | met |
+| vout offset with a tone at the release (own row) | within 10 mV | 1.04 mV | 1.51 mV | -0.22 mV | -0.02 mV | -4.73 mV | -7.22 mV | met |
+| vout offset after power-up at fcode 1 (own row) | at most 10 mV | 1.17 mV | 3.99 mV | 0.12 mV | 1.61 mV | 1.06 mV | 3.17 mV | met |
+| trim code margin, worst of 20 samples (own row) | at least 2 codes | 6 | 4 | 6 | 3 | 6 | 5 | met |
+| model against transistors | at most 1 dB | | | | | | | not built, pending |
+
+HD2 with no mismatch is 1.81%, 0.55% and 2.16% on the schematic and 2.15%, 0.67% and 3.03% with the extracted core at tt, ss_cold and ff_hot. The schematic carries no wiring capacitance, so its f0 runs 6% to 10% above the extracted core's. f0 was centred with the extracted core (doc/failures.rst), 8% above its lower limit at ss_cold and 9% below its upper limit at ff_hot, which leaves the schematic's f0 at ff_hot 6 Hz inside its limit. The model row (at most 1 dB between the behavioural model's and the transistors' compression curves) waits for the model and stands in signoff/pending.
+
+**THD is out of reach by analysis.** The sinh damper makes third harmonic in proportion to the compression it gives, and the bandpass removes only a part of it. The ideal node equations give THD of at least 10.4% at every design point whose compression reaches 10 dB and whose step down settles within five periods. Three designs were run on transistors (doc/failures.rst, doc/attempts); the kept one gives 11.4% at ff_hot, 12.2% at tt and 12.4% at ss_cold with the extracted core. The row is locked as out of reach and stays printed as unmet.
+
+**HD2 is missed at tt and ff_hot over the samples.** The sinh halves now balance over process and temperature (doc/failures.rst, three attempts), and with no mismatch HD2 stays within 2% at ss_cold. At 70 C the junctions of G_H's gate switches rectify the vout swing and move vout's mean off the sinh centre (by -7.2 mV at ff_hot over the 40 periods of the levels bench, extracted core), and the sinh centre's offset over the samples adds to it. The row stays pending.
+
+**What the phase margin covers.** The stability bench breaks the G_L follower loop at its vout input with vx held at AC ground. The loop crosses unity at 0.90 Hz at tt, 0.57 Hz at ss_cold and 17.9 Hz at ff_hot, below the band, where the gate stacks and gmin set the gain, and its largest loop gain from 100 Hz to 10 kHz is -4.5, -5.2 and -4.1 dB. The margin therefore covers the follower's crossover below the band only; inside the band the follower loop stays below unity gain. The resonator's own loop is judged by the Q row and by the step bench.
+
+**Known limit: gate switch pumping under a sustained tone.** Each floating gate's settle switch pair rectifies a large swing on its input side, and about one junction saturation current flows onto the gate, which returns only through the pseudo-resistor stack. Within the benches this is the HD2 shift above. Over a tone that lasts longer than the stack's time constant (about 2 s at ff_hot, minutes at tt) the gate can move by a few thermal voltages; a settle pulse removes the charge. No row covers tones longer than the benches (doc/failures.rst).
+
+## Layout
+
+The core (G_H and G_L with their attenuators, stacks and gate switches, the sinh element with its replicas, and C1, Cw and CL) is drawn by one Magic script, layout/core.tcl, from the kit's device generators. Its area is 123,270 um² (407 um by 303 um, the LVS figure core.area_um2 of `signoff run signoff/core.toml`).
+
+![core layout](doc/core_layout.png)
+
+G_L stands on the left, with its two attenuators of 505 units of 2.24 um MIM above its transistors and each coupling group in the middle of its ground units. G_H and the sinh element stand to its right, and the array of 55 fF units for C1, Cw and CL, with a ring of dummies, sits above them. Each input pair is an ABBA quad on two rows with a dummy at each end, the sinh devices sit inside their replica arrays in one orientation, every stack node has its own nwell, and every switch body has its own p-well in a deep nwell. A routing channel along the bottom joins the parts on metal2 and metal3 and brings every port to the core's left edge on metal3. The picture is generated by `make picture`.
+
+The trim DACs, the bias mirror, the buffer and the input switch stay schematic. The channel configuration simulates the extracted core (capacitance only) in place of core.spice, so every channel row in the extracted columns of Results runs with the layout.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine image and is not part of this repository. It runs every bench at the typical, slow and fast corners of process, supply and temperature, with fixed-seed mismatch samples where matching matters, and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs the `signoff` command, which is installed on the machine image and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. It judges two configurations:
+
+- signoff/core.toml (kind analog) judges the drawn core alone: zero DRC errors, an LVS match against spice/core.spice, extraction of capacitance only, and compression with the extracted core in the channel at every corner (compression_core_db). Density rules and antenna rules are not run on the core. Its planted fault, tests/faults/gl_vx_coupling_four_units.patch, draws G_L's vx coupling group with 4 units instead of 5, and LVS must catch it.
+- signoff/sinh_bandpass.toml (kind models) runs every channel bench at the typical, slow and fast corners of process, supply and temperature, with fixed-seed mismatch samples where matching matters, with the extracted core in place of core.spice. Its planted fault, tests/faults/gl_inputs_swapped.patch, swaps G_L's inputs in the layout script's wiring, and the Q row must catch it.
+
+On 2026-12-23 the core ended in SIGNOFF PASS, with the fault caught, and the channel in SIGNOFF OPEN, with its fault caught and the rows of signoff/pending open. `.ci/run` runs both, after the netlists, the layout and the tests.
 
 ## Using it
 
-You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice and signoff on the path, and Python 3 with the packages in requirements.txt (numpy, scipy, pytest, matplotlib). `.ci/run` installs the Python packages into `.venv` and runs everything below.
+You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice, Magic and signoff on the path, and Python 3 with the packages in requirements.txt (numpy, scipy, pytest, matplotlib). `.ci/run` installs the Python packages into `.venv` and runs everything below.
 
 The main job is the levels bench at the typical corner, which trims the channel and measures compression and distortion at f0 (add `SAMPLES=20` for the mismatch samples of the HD2 row):
 
@@ -60,7 +101,7 @@ The tests of the measurement code and the trim program run with:
 
     make test
 
-`make netlists` builds the leaf netlists from the xschem schematics into build/xschem, and `make signoff` runs the whole sign-off.
+`make netlists` builds the leaf netlists from the xschem schematics into build/xschem, `make layout` draws the core into build/layout/core.gds, `make extract` runs the layout match in seconds, and `make signoff` runs the whole sign-off. `make picture` renders the layout picture with KLayout's Python module (`$PYTHON_EXE`), and `make crossings` runs the crossing cases of doc/crossings.rst, outside CI.
 
 ## Pins
 
@@ -80,20 +121,24 @@ The tests of the measurement code and the trim program run with:
 
 Hold settle high for at least 5 ms after the channel is enabled, after every change of fcode and after every change of a trim code. At fcode 1, G_H slews vx from a rail to vref with a quarter of its tail (about 1.6 ms by hand estimate), and the powerup bench checks the 5 ms pulse with vx starting on either rail. While settle is high the floating gates sit on their nodes, and the input switch holds C1 on vref so that a tone at vin stores no charge on them.
 
-The production trim (`python3 -m sinh_bandpass.tester`) runs at 27 C with vin at vref and reads only pins, with settle high for every reading. With probe high it searches gl_trim for out = outref, then with probe low it searches gh_trim for out = outref, writes both codes and reports the untrimmed offset. Every bench runs the same search in its own deck (benches/trim.ctl) before it measures.
+The production trim (`python3 -m sinh_bandpass.tester`) runs at 27 C with vin at vref and reads only pins, with settle high for every reading. At DC vx sits one G_L offset away from vout, so gl_trim nulls vx against vout: the tester reads out once with probe low (vout, which gl_trim does not move) and then, with probe high, searches gl_trim for the same reading (vx), so the follower's own offset drops out. With probe low it then searches gh_trim for out = outref, writes both codes and reports the untrimmed offset. Every bench runs the same search in its own deck (benches/trim.ctl) before it measures.
+
+The trim bench then reads vout - vref at the run's temperature twice: at the operating point with settle low, which is where the gates drift to through their stacks, and averaged 4 ms after a 5 ms settle pulse. The offset figure is the worse of the two. It also reports how many steps each code keeps from its rails (trim_code_margin, at least 2).
 
 ## Simulation settings
 
-Every bench runs with `gmin=1e-13` and Gear integration. ngspice finds no DC operating point for the channel with the gate switches open at a smaller gmin, because a floating gate then has less than 1e-14 S to any other node. Every junction on a floating gate sits between stack nodes, so gmin shunts the stacks (about 1e13 ohm per junction) but pulls no gate towards a rail. The attenuator corners stay below 1 Hz, far below the band. Because gmin also puts about 1e13 ohm across every stack junction, the powerup bench's run without a settle pulse shows a faster recovery than the real stacks, whose resistance reaches 1e14 to 1e15 ohm at tt and ss.
+Every bench runs with `gmin=1e-13`, Gear integration and a truncation error tolerance of 1 (`trtol=1`, ngspice's default is 7), and every transient bench starts from an operating point with settle high and gives the 5 ms settle pulse before it measures. ngspice finds no DC operating point for the channel with the gate switches open at a smaller gmin, because a floating gate then has less than 1e-14 S to any other node. Every junction on a floating gate sits between stack nodes, so gmin shunts the stacks (about 1e13 ohm per junction) but pulls no gate towards a rail. The attenuators' poles stay below 1 Hz. On G_L's vout input, which couples through 1 of 505 units, the stack's path lifts the gain by 3 dB over its band value at 21 Hz at ff_hot (ota_gl block bench, schematic, doc/crossings.rst), below the band's 100 Hz edge. Because gmin also puts about 1e13 ohm across every stack junction, the powerup bench's run without a settle pulse shows a faster recovery than the real stacks, whose resistance reaches 1e14 to 1e15 ohm at tt and ss. The tighter truncation error tolerance makes the integrator step into the settle release in shorter steps; with the default one, one ss_cold mismatch sample of the levels bench stopped there (doc/failures.rst). `noopiter` starts each operating point with gmin stepping, because the direct Newton iteration failed at every operating point of the trim and levels logs that were read; on three operating points of the trim deck at tt it gave the same vout within 1 nV in 16% less time. `klu` selects ngspice's KLU sparse solver in place of Sparse 1.3; on the levels deck at tt it ran 12% faster and moved vout's mean over the last 10 periods by 6 uV.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem | leaf cells: pseudo_res, ota_gh, ota_gl, sinh_gm, trim_dac, bias_mirror, buffer, input_switch |
-| spice | core.spice, wire_load.spice (estimated wiring), sinh_bandpass.spice |
+| spice | core.spice (the drawn core's schematic), sinh_bandpass.spice |
+| layout | core.tcl, the Magic script that draws the core; picture.py, which renders doc/core_layout.png |
 | benches | ngspice decks of the channel benches and of each block, their post scripts, the trim search |
 | sinh_bandpass | Python measurement code and the trim program |
 | tests | pytest cases, their inputs in tests/cases, planted faults in tests/faults |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review and design failures |
+| signoff | the two sign-off configurations (core.toml, sinh_bandpass.toml), the locked limits and the pending list |
+| crossings | the configuration of the crossing runs, outside CI |
+| doc | design review, design failures, the THD attempts (doc/attempts), the crossings and the layout picture |
