@@ -10,9 +10,9 @@ SAMPLES ?= 0
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout extract picture sim test signoff crossings clean
+.PHONY: all netlists layout model extract picture sim test signoff crossings fit sweep burst response datasheet clean
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# the behavioural model, compiled by OpenVAF for ngspice's OSDI
+model: build/model/sinh_bandpass.osdi
+
+build/model/sinh_bandpass.osdi: model/sinh_bandpass.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
 
 # the drawn core: one Magic script places and wires every device
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -52,12 +60,35 @@ crossings: netlists
 		--corner $(CROSSINGS) --schematic --out build/crossings/blocks
 	signoff sim crossings/crossings.toml ac levels --corner fast_hot_low --schematic --out build/crossings/channel
 
+# the model's parameters at the three corners, with the transistors' curves
+FIT := build/model/fit/spec/model
+
+fit: $(FIT)/tt/model/parameters.txt
+
+$(FIT)/tt/model/parameters.txt: $(NETLISTS) build/layout/core.gds build/model/sinh_bandpass.osdi sinh_bandpass/model.py
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out build/model/fit
+
+# long records on the model, outside CI
+sweep: fit
+	$(PYTHON) -m sinh_bandpass.records sweep --fit $(FIT) --out build/sweep
+
+burst: fit
+	$(PYTHON) -m sinh_bandpass.records burst --fit $(FIT) --out build/burst
+
+# the channel's response at every fcode, outside CI
+response: netlists layout
+	signoff sim $(CONFIG) response --corner tt,ss_cold,ff_hot --out build/response
+
+# the datasheet's plots and tables from the sign-off and model runs
+datasheet:
+	$(PYTHON) doc/plots.py
+
 clean:
 	rm -rf build
 
 test:
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)

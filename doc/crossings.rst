@@ -5,7 +5,9 @@ The sign-off corners pair slow devices with cold and low supply, and fast
 devices with hot and high supply. The crossings below pair them the other
 ways that the specification's ranges allow. Each case ran once, on the
 schematic, with ``make crossings`` (configuration crossings/crossings.toml,
-outside CI).
+outside CI). These runs predate the change of G_L's bias devices to the
+drawn widths (doc/failures.rst), which raised G_L's tail in the schematic by
+9%, and they were not run again.
 
 .. list-table::
    :header-rows: 1

@@ -228,3 +228,31 @@ ff_hot and minutes at tt) the gate can move by a few thermal voltages. A
 settle pulse removes the pumped charge. A hold switch on the middle node
 stops the pumping but ties the gate to vref (attempt 2 above), so it is not
 used. No row covers tones longer than the benches, and this remains open.
+
+G_L's bias devices drawn with other widths than the schematic
+-------------------------------------------------------------
+
+The first fit of the behavioural model read GLf 8% below the channel's
+(31.1 nS from ota_gl's schematic, 33.5 nS from the extracted channel at tt).
+The drawn core builds G_L's bias diode as 2 nfets of W 4 and its tail as 5 of
+W 22, where the schematic had 4 and 55 of W 2. LVS compares summed widths, so
+it matched. At the same gate voltage and L 4, a W 2 nfet carries 2.57 nA/um
+and a W 22 nfet 3.16 nA/um (tt, the kit's narrow-width effect), so the drawn
+tail ran 9% above the schematic's. The schematic now uses the drawn devices.
+G_H draws its diode and tail from the same W 4 device, so its ratio was kept.
+Every extracted figure is unchanged; the schematic figures of Results were
+run again.
+
+The model missed the OTAs' mirror lag
+-------------------------------------
+
+With the schematic corrected, the model's small-signal gain was still 0.5 dB
+below the channel's and its Q was 2.76 against 2.90 (model bench, tt). G_L's
+GLd + goL read 7.4 nS on the lone block and 7.0 nS inside the schematic
+channel (AC analysis, current through G_L's output). The current mirrors lag
+GLf and GLd by 0.6 degrees and GH by 0.3 degrees at 1 kHz. vx and vout are in
+quadrature at f0, so the lag puts a current in phase with vout that takes
+about 0.5 nS, 3% of the damping, away. The model now passes each OTA's input
+through one pole whose time constant comes from the phase of the block's gm
+at 1 kHz (0.7 us for G_H, 1.6 us for G_L at tt). The largest gap between the
+model's and the channel's compression curves fell from 0.53 dB to 0.17 dB.

@@ -140,14 +140,8 @@ def worst(values):
     return max(values)
 
 
-def figure_from_log(path, name):
-    """The one value printed as 'name = number' in a simulator log."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error.strerror}") from error
-
+def figure_from_lines(lines, name, source):
+    """The one value printed as 'name = number' among a simulator's lines."""
     values = []
     for line in lines:
         key, separator, text = line.partition("=")
@@ -155,9 +149,19 @@ def figure_from_log(path, name):
             try:
                 values.append(float(text.split()[0]))
             except (ValueError, IndexError) as error:
-                raise MeasurementError(f"{path}: unreadable {name}: {line!r}") from error
+                raise MeasurementError(f"{source}: unreadable {name}: {line!r}") from error
     if len(values) != 1:
-        raise MeasurementError(f"{path}: {len(values)} values of {name}, expected one")
+        raise MeasurementError(f"{source}: {len(values)} values of {name}, expected one")
     if not np.isfinite(values[0]):
-        raise MeasurementError(f"{path}: {name} is not finite")
+        raise MeasurementError(f"{source}: {name} is not finite")
     return values[0]
+
+
+def figure_from_log(path, name):
+    """The one value printed as 'name = number' in a simulator log."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+    return figure_from_lines(lines, name, path)

@@ -171,7 +171,7 @@ def subcircuits(path):
         return {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt")}
 
 
-def write_deck(path, root, header, netlist):
+def fixture_lines(root, netlist):
     """The bench fixture around the cells of the netlist. The fixture's own
     includes of cells that the netlist brings are left out, so the drawn core
     is the extracted one."""
@@ -183,10 +183,15 @@ def write_deck(path, root, header, netlist):
         if line.startswith(".include ") and subcircuits(line.split(None, 1)[1]) <= cells:
             continue
         kept.append(line)
+    return kept
+
+
+def write_deck(path, root, header, netlist):
+    """The trim deck: the fixture, settle high, and vin on vref."""
     with open(path, "w") as handle:
         handle.write("production trim of sinh_bandpass\n")
         handle.write(f".include {header}\n.include {netlist}\n")
-        handle.write("\n".join(kept) + "\n")
+        handle.write("\n".join(fixture_lines(root, netlist)) + "\n")
         handle.write(f"vsettle settle 0 dc {{vdd}} pwl(0 {{vdd}} {SETTLE_PULSE:g} {{vdd}} "
                      f"{SETTLE_PULSE + 10e-6:g} 0)\n")
         handle.write("vsignal signal 0 0.9\n.end\n")

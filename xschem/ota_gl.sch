@@ -32,7 +32,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gn}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 T {separate instance so the two draws differ} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT L=4 W=2 nf=1 mult=55
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT L=4 W=22 nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -40,8 +40,8 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {55 units against 4 in MB, 275 nA} 560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MB L=4 W=2 nf=1 mult=4
+T {5 of W 22 against 2 of W 4 in MB, as drawn; 110 um against 8 um, and the narrow-width effect lifts the ratio to about 15} 560 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MB L=4 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {ibias diode, same unit as the tail} 860 50 0 0 0.2 0.2 {}
+T {ibias diode, the drawn device} 860 50 0 0 0.2 0.2 {}
 T {pfet loads, mirrors and cascodes} 0 170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MLP L=10 W=50 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,166 @@
+sinh_bandpass datasheet
+=======================
+
+sinh_bandpass is one channel of a hearing-aid filter bank, a hard macro on
+SKY130 (sky130A). It is a second-order gm-C bandpass centred near 1 kHz whose
+Q falls as the level at its centre frequency rises, so the channel compresses
+by about 12 dB between 5 mVpp and 0.5 Vpp at its input. A sinh
+transconductor across the output node does the compression inside the
+filter, with no envelope detector and no gain control loop. The channel runs
+from 1.62 V to 1.98 V and from 0 C to 70 C on about 1 uA.
+
+.. image:: compression.png
+
+The curves are the behavioural model's, fitted at each corner from block
+simulations (``make sweep``), and the points are the transistors with the
+extracted core at tt (model bench). The figures in this datasheet come from
+three sources, each named where it is used: the sign-off run with the drawn
+core extracted by Magic (``signoff run signoff/sinh_bandpass.toml``), the
+same benches on the schematic (``signoff sim ... --schematic``), and the
+behavioural model (``make fit``, ``make sweep``, ``make burst``).
+
+Pins
+----
+
+======================  =============  =====================================================
+Pin                     Direction      Level
+======================  =============  =====================================================
+vdd, vss                supply         1.62 V to 1.98 V
+vin                     input          vref ± 0.25 V, from a source of 10 kΩ or less
+vref                    input          0.9 V at every supply, sources and sinks the replica currents
+iref                    input          20 nA × T/300.15 K (PTAT), into a diode to vss
+out                     output         buffered vout, or vx while probe is high, about vref - 0.54 V
+outref                  output         buffered vref, about vref - 0.54 V
+fcode[2:0]              static input   f0 scales with the code, 0 turns the channel off
+gh_trim[4:0]            static input   offset binary, code 16 is near zero
+gl_trim[4:0]            static input   offset binary, code 16 is near zero
+probe                   static input   high puts vx on out for the trim
+settle                  static input   high resets every floating gate and holds C1 on vref
+======================  =============  =====================================================
+
+The channel has no logic. Its codes, probe and settle are static levels from
+the SoC's register file, so there is no reset, no clock and no timing arc.
+The sign-off checks of logic (a reset test, a digital flow and a planted
+logic fault) therefore do not apply to it.
+
+Operating conditions
+--------------------
+
+=====================================  ==========================================
+Condition                              Value
+=====================================  ==========================================
+supply                                 1.62 V to 1.98 V
+temperature                            0 C to 70 C
+reference current                      20 nA at 27 C, proportional to T
+vref                                   0.9 V, low impedance
+load on out and outref                 the next channel's C1, 3 pF to vref each
+input level for the specified figures  5 mVpp to 0.5 Vpp at f0
+=====================================  ==========================================
+
+Power-up and trim
+-----------------
+
+Hold settle high for at least 5 ms after the channel is enabled, after every
+change of fcode and after every change of a trim code. While settle is high
+every floating gate sits on its node, and the input switch holds C1's plate
+on vref, so a tone already present at vin stores no charge on the gates. A
+floating gate that is disturbed without a settle pulse returns through its
+pseudo-resistor stack in seconds to hours.
+
+The production trim runs at 27 C with vin on vref and reads only pins, with
+settle high for every reading:
+
+1. Set both trim codes to 16 and probe low, and read out - outref.
+2. Set probe high (out then carries vx) and search gl_trim, from its top bit
+   down, for the reading of step 1. vout does not move with gl_trim, and both
+   readings pass the same follower, so its offset drops out.
+3. Set probe low and search gh_trim for out = outref.
+4. Write both codes and pulse settle.
+
+The production program is ``python3 -m sinh_bandpass.tester``, and every bench
+runs the same search before it measures. After the trim at 27 C the offset of
+vout stays within 5.8 mV over 0 C to 70 C (trim bench, 20 samples at each
+corner, extracted core).
+
+Centre frequency codes
+----------------------
+
+.. image:: response.png
+
+f0 rises by about 243 Hz a code at tt. The curves are the small-signal
+response at out with the extracted core, after the trim at code 4 (response
+bench, ``make response``). Code 4 is the design point at which every figure
+below is taken.
+
+=====  ==========  ===============  ==============
+fcode  f0 at tt    f0 at ss_cold    f0 at ff_hot
+=====  ==========  ===============  ==============
+1      262 Hz      216 Hz           303 Hz
+2      508 Hz      419 Hz           587 Hz
+3      749 Hz      617 Hz           863 Hz
+4      984 Hz      812 Hz           1134 Hz
+5      1217 Hz     1004 Hz          1401 Hz
+6      1447 Hz     1195 Hz          1666 Hz
+7      1676 Hz     1386 Hz          1929 Hz
+=====  ==========  ===============  ==============
+
+Level steps
+-----------
+
+.. image:: step.png
+
+The output envelope follows a 20 dB step up within two periods of f0 and a
+20 dB step down within four (step bench, extracted core). The step down is
+the slower because the Q rises again as the level falls.
+
+Figures at each corner
+----------------------
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss devices, high resistors and
+capacitors, 1.62 V, 0 C) and ff_hot (ff devices, low resistors and
+capacitors, 1.98 V, 70 C). Rows with samples give the worst of 20
+fixed-seed mismatch samples at each corner. The tables are generated by
+``make datasheet`` (doc/plots.py) from the runs that they name. Every row is
+judged on the extracted core. The schematic carries no wiring capacitance,
+so its f0 runs about 10% higher and misses the limit at ff_hot, and the model
+row runs with the extracted core only.
+
+.. include:: datasheet_tables.rst
+
+Rows that are not met
+---------------------
+
+THD at 0.5 Vpp (at most 5%) is 11% to 13%. The sinh damper makes third
+harmonic in proportion to the compression it gives, and the bandpass filters
+only part of it. The ideal node equations give at least 10.4% wherever
+compression reaches 10 dB and a 20 dB step down settles in five periods, so
+the row is out of reach for this technique. It stays printed with its best
+figure.
+
+HD2 at 0.5 Vpp (at most 2%) is met at ss_cold but reaches about 3% at tt and
+4% at ff_hot over the mismatch samples. The junctions of G_H's gate switches
+rectify the vout swing and move vout's mean off the sinh element's centre,
+and the centre's own offset adds to it.
+
+Input-referred noise meets its limit of 1.5 mVrms at every corner but misses
+the stretch goal of 0.7 mVrms at tt and ff_hot.
+
+Layout
+------
+
+.. image:: core_layout.png
+
+The drawn core (G_H and G_L with their attenuators, stacks and gate
+switches, the sinh element with its replicas, and C1, Cw and CL) is 407 um by
+303 um, 123,270 um² (LVS figure of ``signoff run signoff/core.toml``). All of
+its ports are on metal3 at its left edge. The trim DACs, the bias mirror, the
+buffer and the input switch are not part of the drawn core and stay
+schematic. Density and antenna rules were not run on the core.
+
+Known limit
+-----------
+
+Under a tone that lasts longer than a gate stack's time constant (about 2 s
+at ff_hot, minutes at tt) the gate switches pump charge onto the floating
+gates, and the offset of vout can grow by a few thermal voltages. A settle
+pulse removes it. No bench covers tones that long on the transistors.

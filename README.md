@@ -34,41 +34,94 @@ The sinh block bench shows the two halves at each corner: each half's source slo
 Every figure is taken after the trim at 27 C, at the three sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss devices, high resistors and capacitors, 1.62 V, 0 C; ff_hot: ff devices, low resistors and capacitors, 1.98 V, 70 C). Two runs made them, both on 2026-12-23:
 
 - extracted: `signoff run signoff/sinh_bandpass.toml`, the channel with the drawn core extracted by Magic (capacitance only) and the trim DACs, bias mirror, buffer and input switch as schematics. Its verdict is SIGNOFF OPEN.
-- schematic: `signoff sim signoff/sinh_bandpass.toml ac levels step trim noise supply stability powerup --schematic`, every block from its schematic, with no wiring capacitance.
+- schematic: `signoff sim signoff/sinh_bandpass.toml ac levels step trim noise supply stability powerup --schematic --out build/sch`, every block from its schematic, with no wiring capacitance.
 
-The stability bench builds the G_L follower from the blocks' schematics in both runs, so its two columns are the same.
+The stability bench builds the G_L follower from the blocks' schematics in both runs, so its two columns are the same. The model bench runs in the extracted run only.
 
 Rows with samples give the worst of 20 fixed-seed mismatch samples at each corner; the offset at 0 C and 70 C is the worse of the two temperatures. Rows that are not met stand in [signoff/pending](signoff/pending) with their reason.
 
 | row | limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | status |
 |---|---|---|---|---|---|---|---|---|
-| compression, 5 mVpp to 0.5 Vpp | at least 10 dB | 11.59 dB | 12.22 dB | 11.77 dB | 12.16 dB | 11.02 dB | 11.57 dB | met |
-| THD at 0.5 Vpp | at most 5% | 11.9% | 12.2% | 12.2% | 12.4% | 11.1% | 11.4% | missed, out of reach, pending |
-| HD2 at 0.5 Vpp, worst of 20 samples | at most 2% | 3.47% | 3.16% | 1.77% | 1.87% | 3.50% | 4.30% | missed at tt and ff_hot, pending |
-| settling after a 20 dB step up | at most 5 periods | 1.44 | 1.44 | 1.38 | 1.38 | 1.62 | 1.69 | met |
+| compression, 5 mVpp to 0.5 Vpp | at least 10 dB | 11.73 dB | 12.22 dB | 11.70 dB | 12.16 dB | 11.09 dB | 11.57 dB | met |
+| THD at 0.5 Vpp | at most 5% | 12.1% | 12.2% | 12.3% | 12.4% | 11.2% | 11.4% | missed, out of reach, pending |
+| HD2 at 0.5 Vpp, worst of 20 samples | at most 2% | 3.54% | 3.16% | 1.81% | 1.87% | 3.47% | 4.31% | missed at tt and ff_hot, pending |
+| settling after a 20 dB step up | at most 5 periods | 1.38 | 1.44 | 1.38 | 1.38 | 1.62 | 1.69 | met |
 | settling after a 20 dB step down | at most 5 periods | 3.75 | 3.81 | 3.44 | 3.75 | 3.75 | 3.88 | met |
-| offset after the trim at 27 C, worst of 20 samples | at most 10 mV | 3.36 mV | 3.40 mV | 1.71 mV | 1.76 mV | 5.03 mV | 5.61 mV | met |
-| offset at 0 C and 70 C after the trim at 27 C, worst of 20 samples at each | at most 35 mV | 3.41 mV | 3.59 mV | 2.04 mV | 1.84 mV | 5.13 mV | 5.80 mV | met |
-| f0 at fcode 4 | 750 Hz to 1250 Hz | 1047 Hz | 984 Hz | 859 Hz | 812 Hz | 1244 Hz | 1134 Hz | met |
-| Q at fcode 4 | 1.5 to 4 | 2.71 | 2.90 | 2.65 | 2.74 | 2.77 | 2.94 | met |
-| input-referred noise, 100 Hz to 10 kHz | at most 1.5 mVrms | 0.75 mVrms | 0.72 mVrms | 0.69 mVrms | 0.68 mVrms | 0.85 mVrms | 0.82 mVrms | met (.noise estimate) |
-| noise, stretch goal | at most 0.7 mVrms | 0.75 mVrms | 0.72 mVrms | 0.69 mVrms | 0.68 mVrms | 0.85 mVrms | 0.82 mVrms | missed at tt and ff_hot (stretch goal) |
-| supply current with iref | at most 1.5 uA | 0.92 uA | 0.97 uA |  |  |  |  | met (tt only) |
-| G_L follower phase margin | at least 60 degrees | 130 | 130 | 127 | 127 | 127 | 127 | met |
-| vout offset with a tone at the release (own row) | within 10 mV | 1.04 mV | 1.51 mV | -0.22 mV | -0.02 mV | -4.73 mV | -7.22 mV | met |
+| offset after the trim at 27 C, worst of 20 samples | at most 10 mV | 3.37 mV | 3.40 mV | 1.72 mV | 1.76 mV | 5.02 mV | 5.61 mV | met |
+| offset at 0 C and 70 C after the trim at 27 C, worst of 20 samples at each | at most 35 mV | 3.42 mV | 3.59 mV | 2.04 mV | 1.84 mV | 5.13 mV | 5.80 mV | met |
+| f0 at fcode 4 | 750 Hz to 1250 Hz | 1086 Hz | 984 Hz | 884 Hz | 812 Hz | 1265 Hz | 1134 Hz | met with the extracted core |
+| Q at fcode 4 | 1.5 to 4 | 2.71 | 2.90 | 2.59 | 2.74 | 2.76 | 2.94 | met |
+| input-referred noise, 100 Hz to 10 kHz | at most 1.5 mVrms | 0.74 mVrms | 0.72 mVrms | 0.69 mVrms | 0.68 mVrms | 0.85 mVrms | 0.82 mVrms | met (.noise estimate) |
+| noise, stretch goal | at most 0.7 mVrms | 0.74 mVrms | 0.72 mVrms | 0.69 mVrms | 0.68 mVrms | 0.85 mVrms | 0.82 mVrms | missed at tt and ff_hot (stretch goal) |
+| supply current with iref | at most 1.5 uA | 0.97 uA | 0.97 uA |  |  |  |  | met (tt only) |
+| G_L follower phase margin | at least 60 degrees | 133 | 133 | 127 | 127 | 128 | 128 | met |
+| model against transistors, largest gap | at most 1 dB |  | 0.17 dB |  |  |  |  | met (tt only) |
+| vout offset with a tone at the release (own row) | within 10 mV | 1.06 mV | 1.51 mV | -0.21 mV | -0.02 mV | -4.79 mV | -7.22 mV | met |
 | vout offset after power-up at fcode 1 (own row) | at most 10 mV | 1.17 mV | 3.99 mV | 0.12 mV | 1.61 mV | 1.06 mV | 3.17 mV | met |
-| trim code margin, worst of 20 samples (own row) | at least 2 codes | 6 | 4 | 6 | 3 | 6 | 5 | met |
-| model against transistors | at most 1 dB | | | | | | | not built, pending |
+| trim code margin, worst of 20 samples (own row) | at least 2 codes | 5 | 4 | 4 | 3 | 6 | 5 | met |
 
-HD2 with no mismatch is 1.81%, 0.55% and 2.16% on the schematic and 2.15%, 0.67% and 3.03% with the extracted core at tt, ss_cold and ff_hot. The schematic carries no wiring capacitance, so its f0 runs 6% to 10% above the extracted core's. f0 was centred with the extracted core (doc/failures.rst), 8% above its lower limit at ss_cold and 9% below its upper limit at ff_hot, which leaves the schematic's f0 at ff_hot 6 Hz inside its limit. The model row (at most 1 dB between the behavioural model's and the transistors' compression curves) waits for the model and stands in signoff/pending.
+HD2 with no mismatch is 1.90%, 0.60% and 2.15% on the schematic and 2.15%, 0.67% and 3.03% with the extracted core at tt, ss_cold and ff_hot. Every row is judged on the extracted core. The schematic carries no wiring capacitance, so its f0 runs 10% above the extracted core's, and at ff_hot it reaches 1265 Hz, above the 1250 Hz limit. f0 was centred with the extracted core (doc/failures.rst), 8% above its lower limit at ss_cold and 9% below its upper limit at ff_hot. The schematic's G_L now draws its bias devices as the layout does (doc/failures.rst), which raised the schematic's f0 by about 4%. The model row compares the behavioural model with the channel at tt (section Behavioural model).
 
 **THD is out of reach by analysis.** The sinh damper makes third harmonic in proportion to the compression it gives, and the bandpass removes only a part of it. The ideal node equations give THD of at least 10.4% at every design point whose compression reaches 10 dB and whose step down settles within five periods. Three designs were run on transistors (doc/failures.rst, doc/attempts); the kept one gives 11.4% at ff_hot, 12.2% at tt and 12.4% at ss_cold with the extracted core. The row is locked as out of reach and stays printed as unmet.
 
 **HD2 is missed at tt and ff_hot over the samples.** The sinh halves now balance over process and temperature (doc/failures.rst, three attempts), and with no mismatch HD2 stays within 2% at ss_cold. At 70 C the junctions of G_H's gate switches rectify the vout swing and move vout's mean off the sinh centre (by -7.2 mV at ff_hot over the 40 periods of the levels bench, extracted core), and the sinh centre's offset over the samples adds to it. The row stays pending.
 
-**What the phase margin covers.** The stability bench breaks the G_L follower loop at its vout input with vx held at AC ground. The loop crosses unity at 0.90 Hz at tt, 0.57 Hz at ss_cold and 17.9 Hz at ff_hot, below the band, where the gate stacks and gmin set the gain, and its largest loop gain from 100 Hz to 10 kHz is -4.5, -5.2 and -4.1 dB. The margin therefore covers the follower's crossover below the band only; inside the band the follower loop stays below unity gain. The resonator's own loop is judged by the Q row and by the step bench.
+**What the phase margin covers.** The stability bench breaks the G_L follower loop at its vout input with vx held at AC ground. The loop crosses unity at 1.00 Hz at tt, 0.58 Hz at ss_cold and 18.7 Hz at ff_hot, below the band, where the gate stacks and gmin set the gain, and its largest loop gain from 100 Hz to 10 kHz is -3.9, -5.1 and -3.8 dB. The margin therefore covers the follower's crossover below the band only; inside the band the follower loop stays below unity gain. The resonator's own loop is judged by the Q row and by the step bench.
 
 **Known limit: gate switch pumping under a sustained tone.** Each floating gate's settle switch pair rectifies a large swing on its input side, and about one junction saturation current flows onto the gate, which returns only through the pseudo-resistor stack. Within the benches this is the HD2 shift above. Over a tone that lasts longer than the stack's time constant (about 2 s at ff_hot, minutes at tt) the gate can move by a few thermal voltages; a settle pulse removes the charge. No row covers tones longer than the benches (doc/failures.rst).
+
+## Behavioural model
+
+model/sinh_bandpass.va is a Verilog-A module of the channel's two node equations with sinh damping, and of the buffer at the output. OpenVAF compiles it in the build (`make model`) into build/model/sinh_bandpass.osdi, which ngspice loads with `pre_osdi`. With every voltage referred to vref it reads
+
+    CT dvx/dt    = -GH (vout_h - vos_h) - goH vx + C1 dvin/dt
+    CL dvout/dt  =  GLf (vx_l - vos_l) - GLd vout_l - goL vout - IbN sinh((vout - vcentre)/UT)
+    out - outref =  abuf vout + vos_buf
+
+where vout_h, vx_l and vout_l are the OTAs' inputs one current-mirror pole later. That lag is under a degree at f0, but vx and vout are in quadrature there, so it takes about 3% of the damping away (doc/failures.rst).
+
+The model bench (`python3 -m sinh_bandpass.model`, a command bench of signoff/sinh_bandpass.toml) fits every parameter at the run's corner from simulations, with no value typed in:
+
+| parameters | taken from |
+|---|---|
+| GH, GLf, GLd | each pair's gm per gate volt in ota_gh and ota_gl (a 1 kHz tone after a settle pulse, each block fed from its own bias_mirror at fcode 4), times each gate's gain from vx and from vout in the extracted core's capacitor network, to which the pair's own gate capacitance is added as the block's attenuation shows it |
+| goH, goL | each OTA's output driven with a 20 mV tone while its inputs sit on vref; goH also holds G_H's + gate seeing vx through the wiring |
+| tau_h, tau_lf, tau_ld | the phase of each pair's gm at 1 kHz |
+| IbN, vcentre, UT | a DC sweep of sinh_gm over vref ± 200 mV: the zero-current point, the slope there (IbN/UT), and the UT whose describing function follows the block's from 5 mV to 150 mV |
+| vos_h, vos_l | each OTA's output current with both inputs on vref and its gates held, over its gm |
+| abuf, vos_buf, vshift | buffer with the next channel's 3 pF on each output |
+| C1, CT, CL | the extracted core's capacitors (MIM units and wiring) at 1 kHz, plus the device capacitance that the blocks show at vx and vout (both OTA outputs, the sinh element, the buffer's input) |
+
+The bench then runs the whole channel with the extracted core (trim, f0, then nine tones from 5 mVpp to 0.5 Vpp in 5 dB steps at f0, 20 periods each, the fundamental over the last 10) and the model in the same way, and prints error_db, the largest gap between the two gain curves, with every parameter as a figure of its own. Figures from `make fit` (the model bench at all three corners) on 2026-12-23:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| largest gap between the model's and the channel's gain curves | 0.17 dB | 0.12 dB | 0.19 dB |
+| compression, model | 12.14 dB | 12.10 dB | 11.43 dB |
+| compression, channel with the extracted core | 12.23 dB | 12.18 dB | 11.58 dB |
+| f0, model and channel | 986 Hz, 984 Hz | 815 Hz, 812 Hz | 1131 Hz, 1134 Hz |
+| Q, model | 2.87 | 2.75 | 2.91 |
+| largest error of the fitted sinh describing function | 3.7% | 6.4% | 1.5% |
+
+The two halves of the sinh element have different source slopes, and one UT takes the compromise between them, which is the error in the last line. The model has no attenuator corners, no charge pumping by the gate switches, no mismatch and no input current. Its parameters are listed at each corner in doc/datasheet.rst.
+
+**Planted model-stage fault.** tests/faults/gl_vout_attenuator_1_104.patch builds G_L's vout attenuator 1:104 instead of 1:504, in the schematic and in the layout, and spec:compression_db must catch it. The model bench run by hand on a patched copy (`signoff sim signoff/sinh_bandpass.toml model --corner tt`) fits GLd at 24.5 nS instead of 6.85 nS, and its compression falls from 12.14 dB to 5.66 dB, by 6.5 dB. The channel's falls from 12.23 dB to 5.79 dB, and the model still follows it within 0.22 dB.
+
+## Long records on the model
+
+Two records run on the model only, outside CI, from the parameters that `make fit` leaves in build/model/fit (the targets run it when its inputs have changed). Both print their progress and figures as they run.
+
+`make sweep` runs tones at each corner's f0 from 0.5 mVpp to 0.5 Vpp in 2 dB steps (20 periods each, the fundamental over the last 10) and writes build/sweep/sweep.csv and sweep.png. Figures from the run on 2026-12-23:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain at f0, 0.5 mVpp | 4.14 dB | 3.49 dB | 4.04 dB |
+| compression, 5 mVpp to 0.5 Vpp | 12.14 dB | 12.10 dB | 11.42 dB |
+| compression, 0.5 mVpp to 0.5 Vpp | 12.16 dB | 12.12 dB | 11.44 dB |
+
+Below 5 mVpp the channel is linear within 0.02 dB.
+
+`make burst` drives the model at tt with a tone at f0 whose level follows ten syllable-like bursts (50 ms to 200 ms long, 20 ms to 150 ms apart, peaks spread over 40 dB from 5 mVpp to 0.5 Vpp, 5 ms raised-cosine ramps, a floor 50 dB below the top, seed 2026) over 2.4 s, and plots the input and output envelopes against time in build/burst/burst.png. In the run on 2026-12-23 the bursts' 40 dB of input range left 27.9 dB at the output. On the largest burst the output envelope reached 90% of its level 3.4 ms after the onset ramp began (the input ramp alone takes 4.0 ms) and fell to 10% 5.7 ms after the offset ramp began (4.2 ms for the input).
 
 ## Layout
 
@@ -85,7 +138,7 @@ The trim DACs, the bias mirror, the buffer and the input switch stay schematic. 
 The project needs the `signoff` command, which is installed on the machine image and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. It judges two configurations:
 
 - signoff/core.toml (kind analog) judges the drawn core alone: zero DRC errors, an LVS match against spice/core.spice, extraction of capacitance only, and compression with the extracted core in the channel at every corner (compression_core_db). Density rules and antenna rules are not run on the core. Its planted fault, tests/faults/gl_vx_coupling_four_units.patch, draws G_L's vx coupling group with 4 units instead of 5, and LVS must catch it.
-- signoff/sinh_bandpass.toml (kind models) runs every channel bench at the typical, slow and fast corners of process, supply and temperature, with fixed-seed mismatch samples where matching matters, with the extracted core in place of core.spice. Its planted fault, tests/faults/gl_inputs_swapped.patch, swaps G_L's inputs in the layout script's wiring, and the Q row must catch it.
+- signoff/sinh_bandpass.toml (kind models) runs every channel bench at the typical, slow and fast corners of process, supply and temperature, with fixed-seed mismatch samples where matching matters, with the extracted core in place of core.spice, and the model bench at tt. Its planted faults are tests/faults/gl_inputs_swapped.patch, which swaps G_L's inputs in the layout script's wiring and must be caught by the Q row, and tests/faults/gl_vout_attenuator_1_104.patch, which builds G_L's vout attenuator 1:104 and must be caught by the compression row.
 
 On 2026-12-23 the core ended in SIGNOFF PASS, with the fault caught, and the channel in SIGNOFF OPEN, with its fault caught and the rows of signoff/pending open. `.ci/run` runs both, after the netlists, the layout and the tests.
 
@@ -101,7 +154,7 @@ The tests of the measurement code and the trim program run with:
 
     make test
 
-`make netlists` builds the leaf netlists from the xschem schematics into build/xschem, `make layout` draws the core into build/layout/core.gds, `make extract` runs the layout match in seconds, and `make signoff` runs the whole sign-off. `make picture` renders the layout picture with KLayout's Python module (`$PYTHON_EXE`), and `make crossings` runs the crossing cases of doc/crossings.rst, outside CI.
+`make netlists` builds the leaf netlists from the xschem schematics into build/xschem, `make layout` draws the core into build/layout/core.gds, `make model` compiles the behavioural model with OpenVAF, `make extract` runs the layout match in seconds, and `make signoff` runs the whole sign-off. `make picture` renders the layout picture with KLayout's Python module (`$PYTHON_EXE`), and `make crossings` runs the crossing cases of doc/crossings.rst, outside CI. Outside CI too, `make fit` runs the model bench at the three corners, `make sweep` and `make burst` run the long records on the model, `make response` runs the response at every fcode, and `make datasheet` makes the datasheet's plots and tables (doc/plots.py) from those runs and from the last sign-off and schematic runs.
 
 ## Pins
 
@@ -111,11 +164,13 @@ The tests of the measurement code and the trim program run with:
 | vin | input | vref ± 0.25 V |
 | vref | input | 0.9 V at every supply, sources and sinks the replica currents |
 | iref | input | 20 nA × T/300.15 K into a diode to vss |
-| out, outref | output | buffered vout (vx when probe is high) and buffered vref, about 0.35 V, each loaded by the next channel's 3 pF |
+| out, outref | output | buffered vout (vx when probe is high) and buffered vref, about 0.36 V at tt, each loaded by the next channel's 3 pF |
 | fcode[2:0] | static input | f0 scales with the code, code 4 is the design point, 0 turns the channel off |
 | gh_trim[4:0], gl_trim[4:0] | static inputs | offset binary, code 16 is near zero |
 | probe | static input | high puts vx on out for the trim |
 | settle | static input | high resets every floating gate and holds C1 on vref |
+
+The channel has no logic. Its codes, probe and settle are static levels from the SoC's register file, so the logic checks of a mixed-signal macro (a reset test, a digital flow and a planted logic fault) do not apply to it.
 
 ## Power-up and trim
 
@@ -137,8 +192,9 @@ Every bench runs with `gmin=1e-13`, Gear integration and a truncation error tole
 | spice | core.spice (the drawn core's schematic), sinh_bandpass.spice |
 | layout | core.tcl, the Magic script that draws the core; picture.py, which renders doc/core_layout.png |
 | benches | ngspice decks of the channel benches and of each block, their post scripts, the trim search |
-| sinh_bandpass | Python measurement code and the trim program |
+| model | sinh_bandpass.va, the behavioural model in Verilog-A |
+| sinh_bandpass | Python measurement code, the trim program, the model bench (model.py) and the long records (records.py) |
 | tests | pytest cases, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | the two sign-off configurations (core.toml, sinh_bandpass.toml), the locked limits and the pending list |
 | crossings | the configuration of the crossing runs, outside CI |
-| doc | design review, design failures, the THD attempts (doc/attempts), the crossings and the layout picture |
+| doc | the datasheet with its plots and generated tables (plots.py), design review, design failures, the THD attempts (doc/attempts), the crossings and the layout picture |
