@@ -1,7 +1,11 @@
 * centre and -3 dB points with the gates released
 * For a second-order bandpass f0 is the geometric mean of the -3 dB points.
+* Sparse 1.3 for the operating point with the gates released; KLU missed
+* it in one ss_cold mismatch sample
 alter vsettle dc=0
+option sparse
 ac dec 200 100 10k
+option klu
 let gain_db = vdb(out)
 meas ac peak_db max gain_db
 let edge_db = peak_db - 3

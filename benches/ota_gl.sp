@@ -5,6 +5,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vinp inp 0 0.9
 vinn inn 0 0.9
+vvref vref 0 0.9
 bbias vdd ibias i = 20n * (temper + 273.15) / 300.15
 vsettle settle 0 pwl(0 {vdd} 1m {vdd} 1.01m 0)
 
@@ -13,12 +14,12 @@ vout out 0 0.9
 itrimp trimp 0 0
 itrimn trimn 0 0
 
-x1 inp inn out ibias settle trimp trimn vdd vss ota_gl
+x1 inp inn out ibias settle trimp trimn vref vdd vss ota_gl
 
 * start the open-switch operating point with every floating node at vref
 .nodeset v(x1.gp)=0.9 v(x1.gn)=0.9 v(x1.rp1)=0.9 v(x1.rp2)=0.9 v(x1.rp3)=0.9 v(x1.rp4)=0.9 v(x1.rp5)=0.9
 + v(x1.rn1)=0.9 v(x1.rn2)=0.9 v(x1.xrp1.mid)=0.9 v(x1.xrp2.mid)=0.9 v(x1.xrp3.mid)=0.9 v(x1.xrp4.mid)=0.9 v(x1.xrp5.mid)=0.9 v(x1.xrp6.mid)=0.9
-+ v(x1.xrn1.mid)=0.9 v(x1.xrn2.mid)=0.9 v(x1.xrn3.mid)=0.9
++ v(x1.xrn1.mid)=0.9 v(x1.xrn2.mid)=0.9 v(x1.xrn3.mid)=0.9 v(x1.xsp.mid)=0.9 v(x1.xsn.mid)=0.9
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ vib_trim_gh ib_trim_gh 0 0.5
 
 * G_L follower with its trim at mid-scale
 vx vx 0 0.9
-xgl vx feedback vout ib_gl settle trim_p trim_n vdd vss ota_gl
+xgl vx feedback vout ib_gl settle trim_p trim_n vref vdd vss ota_gl
 xtrim ib_trim_gl 0 0 0 0 vdd trim_p trim_n vdd vss trim_dac
 xsinh vout vref ib_sinh vdd vss sinh_gm
 xcl vout vss sky130_fd_pr__cap_mim_m3_1 w=5.244 l=5.244 m=103 mult=103

@@ -145,7 +145,7 @@ def write_blocks(path, header, netlist):
         for pin, level in (("inp", inp), ("inn", inn), ("out", out)):
             lines.append(f"v{name}_{pin} {name}_{pin} 0 {level}")
         block(kind, name, f"x{name} {name}_inp {name}_inn {name}_out {{ib}} settle "
-                          f"{name}_tp {name}_tn vdd vss {cell}")
+                          f"{name}_tp {name}_tn vref vdd vss {cell}")
 
     # sinh element: small-signal at vref, and the DC sweep
     lines.append(f"vsinh sinh_out 0 {sin(SINH_V)}")

@@ -16,10 +16,10 @@ xcw vx vss sky130_fd_pr__cap_mim_m3_1 w=5.244 l=5.244 m=3 mult=3
 xcl vout vss sky130_fd_pr__cap_mim_m3_1 w=5.244 l=5.244 m=103 mult=103
 
 * G_H: vref on +, vout on -, drives vx
-xgh vref vout vx ib_gh settle trim_gh_p trim_gh_n vdd vss ota_gh
+xgh vref vout vx ib_gh settle trim_gh_p trim_gh_n vref vdd vss ota_gh
 
 * G_L: vx on + (att 101), vout on - (att 505), drives vout
-xgl vx vout vout ib_gl settle trim_gl_p trim_gl_n vdd vss ota_gl
+xgl vx vout vout ib_gl settle trim_gl_p trim_gl_n vref vdd vss ota_gl
 
 * sinh damping across vout
 xsinh vout vref ib_sinh vdd vss sinh_gm

@@ -11,8 +11,9 @@ C {iopin.sym} -400 -280 0 0 {name=p4 lab=ibias}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=settle}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=trimp}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=trimn}
-C {iopin.sym} -400 -120 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 -120 0 0 {name=p8 lab=vref}
+C {iopin.sym} -400 -80 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 -40 0 0 {name=p10 lab=vss}
 T {input pair and tail} 0 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MIP L=3 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -178,70 +179,91 @@ C {lab_pin.sym} 920 750 0 0 {name=l72 lab=vss}
 T {long and narrow, so MMN keeps about 0.15 V} 860 800 0 0 0.2 0.2 {}
 T {+ input network} 0 920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CCP model=cap_mim_m3_1 W=5.244 L=5.244 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l73 lab=gp}
-C {lab_pin.sym} 0 1030 0 0 {name=l74 lab=inp}
+C {lab_pin.sym} 0 970 0 0 {name=ln21 lab=gp}
+C {lab_pin.sym} 0 1030 0 0 {name=ln22 lab=inp}
 T {55 fF unit, 5.244 um square} -40 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=CSP model=cap_mim_m3_1 W=5.244 L=5.244 MF=10 spiceprefix=X}
-C {lab_pin.sym} 300 970 0 0 {name=l75 lab=gp}
-C {lab_pin.sym} 300 1030 0 0 {name=l76 lab=vss}
-C {pseudo_res.sym} 600 1000 0 0 {name=XRP1}
-C {lab_pin.sym} 560 1000 0 0 {name=l77 lab=gp}
-C {lab_pin.sym} 640 1000 0 0 {name=l78 lab=rp1}
-T {DC path to inp} 560 1050 0 0 0.2 0.2 {}
-C {pseudo_res.sym} 900 1000 0 0 {name=XRP2}
-C {lab_pin.sym} 860 1000 0 0 {name=l79 lab=rp1}
-C {lab_pin.sym} 940 1000 0 0 {name=l80 lab=rp2}
-C {pseudo_res.sym} 1200 1000 0 0 {name=XRP3}
-C {lab_pin.sym} 1160 1000 0 0 {name=l81 lab=rp2}
-C {lab_pin.sym} 1240 1000 0 0 {name=l82 lab=inp}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MSPA L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=CSP model=cap_mim_m3_1 W=5.244 L=5.244 MF=11 spiceprefix=X}
+C {lab_pin.sym} 300 970 0 0 {name=ln23 lab=gp}
+C {lab_pin.sym} 300 1030 0 0 {name=ln24 lab=vss}
+T {11 units: the wide stack adds about 6 fF across the coupling unit} 260 1050 0 0 0.2 0.2 {}
+C {pseudo_res_wide.sym} 600 1000 0 0 {name=XRP1}
+C {lab_pin.sym} 560 1000 0 0 {name=ln25 lab=gp}
+C {lab_pin.sym} 640 1000 0 0 {name=ln26 lab=rp1}
+C {pseudo_res_wide.sym} 900 1000 0 0 {name=XRP2}
+C {lab_pin.sym} 860 1000 0 0 {name=ln27 lab=rp1}
+C {lab_pin.sym} 940 1000 0 0 {name=ln28 lab=inp}
+T {DC path to the input, two wide units: about twice the switch junction's conductance} 560 1050 0 0 0.2 0.2 {}
+C {gate_switch.sym} 1300 1000 0 0 {name=XSP}
+C {lab_pin.sym} 1220 970 0 0 {name=ln29 lab=gp}
+C {lab_pin.sym} 1220 990 0 0 {name=ln30 lab=inp}
+C {lab_pin.sym} 1220 1010 0 0 {name=ln31 lab=holdp}
+C {lab_pin.sym} 1220 1030 0 0 {name=ln32 lab=settle}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1000 0 0 {name=CQPC model=cap_mim_m3_1 W=5.244 L=5.244 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 970 0 0 {name=ln33 lab=holdp}
+C {lab_pin.sym} 1600 1030 0 0 {name=ln34 lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1000 0 0 {name=CQPS model=cap_mim_m3_1 W=5.244 L=5.244 MF=10 spiceprefix=X}
+C {lab_pin.sym} 1900 970 0 0 {name=ln35 lab=holdp}
+C {lab_pin.sym} 1900 1030 0 0 {name=ln36 lab=vss}
+T {copy of the gate's divider, so the hold node follows the gate's swing} 1560 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1000 0 0 {name=MQPA L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 0 {name=lmspad lab=gp}
-C {lab_pin.sym} 1480 1000 0 0 {name=lmspag lab=settle}
-C {lab_pin.sym} 1520 1030 0 0 {name=lmspas lab=sp_switch}
-C {lab_pin.sym} 1520 1000 0 0 {name=lmspab lab=gp}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 1000 0 0 {name=MSPB L=0.5 W=0.42 nf=1 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 970 0 0 {name=ln37 lab=holdp}
+C {lab_pin.sym} 2180 1000 0 0 {name=ln38 lab=qp_mid}
+C {lab_pin.sym} 2220 1030 0 0 {name=ln39 lab=qp_mid}
+C {lab_pin.sym} 2220 1000 0 0 {name=ln40 lab=holdp}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=MQPB L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1670 970 0 0 {name=lmspbd lab=sp_switch}
-C {lab_pin.sym} 1630 1000 0 0 {name=lmspbg lab=settle}
-C {lab_pin.sym} 1670 1030 0 0 {name=lmspbs lab=inp}
-C {lab_pin.sym} 1670 1000 0 0 {name=lmspbb lab=inp}
-T {back to back, each body on its outer node in an isolated p-well, so no junction rectifies the swing across the stack} 1460 1050 0 0 0.2 0.2 {}
-T {- input network} 0 1170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1250 0 0 {name=CCN model=cap_mim_m3_1 W=5.244 L=5.244 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1220 0 0 {name=l87 lab=gn}
-C {lab_pin.sym} 0 1280 0 0 {name=l88 lab=inn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1250 0 0 {name=CSN model=cap_mim_m3_1 W=5.244 L=5.244 MF=10 spiceprefix=X}
-C {lab_pin.sym} 300 1220 0 0 {name=l89 lab=gn}
-C {lab_pin.sym} 300 1280 0 0 {name=l90 lab=vss}
-C {pseudo_res.sym} 600 1250 0 0 {name=XRN1}
-C {lab_pin.sym} 560 1250 0 0 {name=l91 lab=gn}
-C {lab_pin.sym} 640 1250 0 0 {name=l92 lab=rn1}
-T {DC path to inn} 560 1300 0 0 0.2 0.2 {}
-C {pseudo_res.sym} 900 1250 0 0 {name=XRN2}
-C {lab_pin.sym} 860 1250 0 0 {name=l93 lab=rn1}
-C {lab_pin.sym} 940 1250 0 0 {name=l94 lab=rn2}
-C {pseudo_res.sym} 1200 1250 0 0 {name=XRN3}
-C {lab_pin.sym} 1160 1250 0 0 {name=l95 lab=rn2}
-C {lab_pin.sym} 1240 1250 0 0 {name=l96 lab=inn}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=MSNA L=0.5 W=0.42 nf=1 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 0 {name=ln41 lab=vref}
+C {lab_pin.sym} 2380 1000 0 0 {name=ln42 lab=qp_mid}
+C {lab_pin.sym} 2420 1030 0 0 {name=ln43 lab=qp_mid}
+C {lab_pin.sym} 2420 1000 0 0 {name=ln44 lab=vref}
+T {short pseudo-resistor to vref: about 300 times the junction's leakage, so the hold node stays within 0.1 mV of vref, with its corner below f0 at ff_hot} 2160 1050 0 0 0.2 0.2 {}
+T {- input network} 0 1270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1350 0 0 {name=CCN model=cap_mim_m3_1 W=5.244 L=5.244 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1320 0 0 {name=ln45 lab=gn}
+C {lab_pin.sym} 0 1380 0 0 {name=ln46 lab=inn}
+T {55 fF unit, 5.244 um square} -40 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1350 0 0 {name=CSN model=cap_mim_m3_1 W=5.244 L=5.244 MF=11 spiceprefix=X}
+C {lab_pin.sym} 300 1320 0 0 {name=ln47 lab=gn}
+C {lab_pin.sym} 300 1380 0 0 {name=ln48 lab=vss}
+T {11 units: the wide stack adds about 6 fF across the coupling unit} 260 1400 0 0 0.2 0.2 {}
+C {pseudo_res_wide.sym} 600 1350 0 0 {name=XRN1}
+C {lab_pin.sym} 560 1350 0 0 {name=ln49 lab=gn}
+C {lab_pin.sym} 640 1350 0 0 {name=ln50 lab=rn1}
+C {pseudo_res_wide.sym} 900 1350 0 0 {name=XRN2}
+C {lab_pin.sym} 860 1350 0 0 {name=ln51 lab=rn1}
+C {lab_pin.sym} 940 1350 0 0 {name=ln52 lab=inn}
+T {DC path to the input, two wide units: about twice the switch junction's conductance} 560 1400 0 0 0.2 0.2 {}
+C {gate_switch.sym} 1300 1350 0 0 {name=XSN}
+C {lab_pin.sym} 1220 1320 0 0 {name=ln53 lab=gn}
+C {lab_pin.sym} 1220 1340 0 0 {name=ln54 lab=inn}
+C {lab_pin.sym} 1220 1360 0 0 {name=ln55 lab=holdn}
+C {lab_pin.sym} 1220 1380 0 0 {name=ln56 lab=settle}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1350 0 0 {name=CQNC model=cap_mim_m3_1 W=5.244 L=5.244 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1320 0 0 {name=ln57 lab=holdn}
+C {lab_pin.sym} 1600 1380 0 0 {name=ln58 lab=inn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1350 0 0 {name=CQNS model=cap_mim_m3_1 W=5.244 L=5.244 MF=10 spiceprefix=X}
+C {lab_pin.sym} 1900 1320 0 0 {name=ln59 lab=holdn}
+C {lab_pin.sym} 1900 1380 0 0 {name=ln60 lab=vss}
+T {copy of the gate's divider, so the hold node follows the gate's swing} 1560 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1350 0 0 {name=MQNA L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1220 0 0 {name=lmsnad lab=gn}
-C {lab_pin.sym} 1480 1250 0 0 {name=lmsnag lab=settle}
-C {lab_pin.sym} 1520 1280 0 0 {name=lmsnas lab=sn_switch}
-C {lab_pin.sym} 1520 1250 0 0 {name=lmsnab lab=gn}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 1250 0 0 {name=MSNB L=0.5 W=0.42 nf=1 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1320 0 0 {name=ln61 lab=holdn}
+C {lab_pin.sym} 2180 1350 0 0 {name=ln62 lab=qn_mid}
+C {lab_pin.sym} 2220 1380 0 0 {name=ln63 lab=qn_mid}
+C {lab_pin.sym} 2220 1350 0 0 {name=ln64 lab=holdn}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1350 0 0 {name=MQNB L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1670 1220 0 0 {name=lmsnbd lab=sn_switch}
-C {lab_pin.sym} 1630 1250 0 0 {name=lmsnbg lab=settle}
-C {lab_pin.sym} 1670 1280 0 0 {name=lmsnbs lab=inn}
-C {lab_pin.sym} 1670 1250 0 0 {name=lmsnbb lab=inn}
-T {same pair as on the + input, so the injected charge cancels} 1460 1300 0 0 0.2 0.2 {}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1320 0 0 {name=ln65 lab=vref}
+C {lab_pin.sym} 2380 1350 0 0 {name=ln66 lab=qn_mid}
+C {lab_pin.sym} 2420 1380 0 0 {name=ln67 lab=qn_mid}
+C {lab_pin.sym} 2420 1350 0 0 {name=ln68 lab=vref}
+T {short pseudo-resistor to vref: about 300 times the junction's leakage, so the hold node stays within 0.1 mV of vref, with its corner below f0 at ff_hot} 2160 1400 0 0 0.2 0.2 {}

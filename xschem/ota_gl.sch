@@ -11,8 +11,9 @@ C {iopin.sym} -400 -280 0 0 {name=p4 lab=ibias}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=settle}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=trimp}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=trimn}
-C {iopin.sym} -400 -120 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 -120 0 0 {name=p8 lab=vref}
+C {iopin.sym} -400 -80 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 -40 0 0 {name=p10 lab=vss}
 T {input pair and tail} 0 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MIP L=4 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -203,23 +204,6 @@ C {lab_pin.sym} 1840 1000 0 0 {name=l86 lab=rp5}
 C {pseudo_res.sym} 2100 1000 0 0 {name=XRP6}
 C {lab_pin.sym} 2060 1000 0 0 {name=l87 lab=rp5}
 C {lab_pin.sym} 2140 1000 0 0 {name=l88 lab=inp}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MSPA L=0.5 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 970 0 0 {name=lmspad lab=gp}
-C {lab_pin.sym} 2380 1000 0 0 {name=lmspag lab=settle}
-C {lab_pin.sym} 2420 1030 0 0 {name=lmspas lab=sp_switch}
-C {lab_pin.sym} 2420 1000 0 0 {name=lmspab lab=gp}
-C {sky130_fd_pr/nfet_01v8.sym} 2550 1000 0 0 {name=MSPB L=0.5 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2570 970 0 0 {name=lmspbd lab=sp_switch}
-C {lab_pin.sym} 2530 1000 0 0 {name=lmspbg lab=settle}
-C {lab_pin.sym} 2570 1030 0 0 {name=lmspbs lab=inp}
-C {lab_pin.sym} 2570 1000 0 0 {name=lmspbb lab=inp}
-T {back to back, each body on its outer node in an isolated p-well, so no junction rectifies the swing across the stack} 2360 1050 0 0 0.2 0.2 {}
 T {- input network} 0 1170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1250 0 0 {name=CCN model=cap_mim_m3_1 W=2.236 L=2.236 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1220 0 0 {name=l93 lab=gn}
@@ -237,20 +221,31 @@ C {lab_pin.sym} 940 1250 0 0 {name=l100 lab=rn2}
 C {pseudo_res.sym} 1200 1250 0 0 {name=XRN3}
 C {lab_pin.sym} 1160 1250 0 0 {name=l101 lab=rn2}
 C {lab_pin.sym} 1240 1250 0 0 {name=l102 lab=inn}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=MSNA L=0.5 W=0.42 nf=1 mult=1
+C {gate_switch.sym} 2400 1000 0 0 {name=XSP}
+C {lab_pin.sym} 2320 970 0 0 {name=ln69 lab=gp}
+C {lab_pin.sym} 2320 990 0 0 {name=ln70 lab=inp}
+C {lab_pin.sym} 2320 1010 0 0 {name=ln71 lab=holdp}
+C {lab_pin.sym} 2320 1030 0 0 {name=ln72 lab=settle}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1000 0 0 {name=MHP L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1220 0 0 {name=lmsnad lab=gn}
-C {lab_pin.sym} 1480 1250 0 0 {name=lmsnag lab=settle}
-C {lab_pin.sym} 1520 1280 0 0 {name=lmsnas lab=sn_switch}
-C {lab_pin.sym} 1520 1250 0 0 {name=lmsnab lab=gn}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 1250 0 0 {name=MSNB L=0.5 W=0.42 nf=1 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 970 0 0 {name=ln73 lab=vref}
+C {lab_pin.sym} 2680 1000 0 0 {name=ln74 lab=settle}
+C {lab_pin.sym} 2720 1030 0 0 {name=ln75 lab=holdp}
+C {lab_pin.sym} 2720 1000 0 0 {name=ln76 lab=vref}
+T {holds the switch on vref while settle is low; off before the switch closes} 2660 1050 0 0 0.2 0.2 {}
+C {gate_switch.sym} 1500 1250 0 0 {name=XSN}
+C {lab_pin.sym} 1420 1220 0 0 {name=ln77 lab=gn}
+C {lab_pin.sym} 1420 1240 0 0 {name=ln78 lab=inn}
+C {lab_pin.sym} 1420 1260 0 0 {name=ln79 lab=holdn}
+C {lab_pin.sym} 1420 1280 0 0 {name=ln80 lab=settle}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1250 0 0 {name=MHN L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1670 1220 0 0 {name=lmsnbd lab=sn_switch}
-C {lab_pin.sym} 1630 1250 0 0 {name=lmsnbg lab=settle}
-C {lab_pin.sym} 1670 1280 0 0 {name=lmsnbs lab=inn}
-C {lab_pin.sym} 1670 1250 0 0 {name=lmsnbb lab=inn}
-T {same pair as on the + input, so the injected charge cancels} 1460 1300 0 0 0.2 0.2 {}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1220 0 0 {name=ln81 lab=vref}
+C {lab_pin.sym} 1780 1250 0 0 {name=ln82 lab=settle}
+C {lab_pin.sym} 1820 1280 0 0 {name=ln83 lab=holdn}
+C {lab_pin.sym} 1820 1250 0 0 {name=ln84 lab=vref}
+T {holds the switch on vref while settle is low; off before the switch closes} 1760 1300 0 0 0.2 0.2 {}
