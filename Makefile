@@ -10,7 +10,7 @@ SAMPLES ?= 0
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout model extract picture sim test signoff crossings fit sweep burst response datasheet clean
+.PHONY: all netlists layout model extract picture sim test signoff crossings fit sweep burst response hold datasheet clean
 
 all: netlists layout model
 
@@ -78,6 +78,11 @@ burst: fit
 # the channel's response at every fcode, outside CI
 response: netlists layout
 	signoff sim $(CONFIG) response --corner tt,ss_cold,ff_hot --out build/response
+
+# a 0.5 Vpp tone held for 300 periods at every corner, outside CI
+hold: netlists layout
+	signoff sim $(CONFIG) sustain --corner tt,ss_cold,ff_hot --out build/hold
+	$(PYTHON) -m sinh_bandpass.sustain build/hold/spec/sustain build/hold
 
 # the datasheet's plots and tables from the sign-off and model runs
 datasheet:
