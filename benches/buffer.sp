@@ -6,19 +6,21 @@ vsource source 0 {vdd}
 bbias source ibias i=20n*(temper+273.15)/300.15
 vvref vref 0 0.9
 
-* vout and vx through 10k, probe through 10k
+* vout and vx through 10k, probe and probe_ref through 10k
 vsig sig 0 dc 0.9 ac 1 sin(0.9 0.14 1k)
 rsig sig vout 10k
 vvx sigx 0 0.95
 rvx sigx vx 10k
 vprobe pin 0 0
 rprobe pin probe 10k
+vprobe_ref pin_ref 0 0
+rprobe_ref pin_ref probe_ref 10k
 
 * next channel's 3 pF inputs to vref
 xcout out vref sky130_fd_pr__cap_mim_m3_1 w=38 l=38 mult=1
 xcref outref vref sky130_fd_pr__cap_mim_m3_1 w=38 l=38 mult=1
 
-xdut vout vx probe ibias out outref vref vdd 0 buffer
+xdut vout vx probe probe_ref ibias out outref vref vdd 0 buffer
 
 .control
 set num_threads=1
@@ -69,5 +71,22 @@ op
 let probe_out_mv = (v(out) - v(outref))*1000
 let vout_leak_fa = i(vsig)*1e15
 print probe_out_mv vout_leak_fa
+
+* probe_ref high selects vref whatever probe is, so out - outref is the
+* mismatch of the two followers and must not move with vout
+alter vprobe_ref dc = $vhigh
+op
+let ref_out_mv = (v(out) - v(outref))*1000
+set ref_out_mv = "$&ref_out_mv"
+alter vprobe dc = 0
+op
+let ref_probe_low_uv = ((v(out) - v(outref))*1000 - ($ref_out_mv))*1000
+set ref_probe_low_uv = "$&ref_probe_low_uv"
+alter vsig dc = 1.05
+op
+let ref_vout_high_uv = ((v(out) - v(outref))*1000 - ($ref_out_mv))*1000
+echo "ref_out_mv = $ref_out_mv"
+echo "ref_probe_low_uv = $ref_probe_low_uv"
+echo "ref_vout_high_uv = $&ref_vout_high_uv"
 .endc
 .end

@@ -32,13 +32,14 @@ vgl2 gl_trim2 0 0
 vgl3 gl_trim3 0 0
 vgl4 gl_trim4 0 {vdd}
 vprobe probe 0 0
+vprobe_ref probe_ref 0 0
 
 * source impedance of the preamplifier
 rsource signal vin 10k
 
 xdut vdd vss vin vref iref out outref fcode0 fcode1 fcode2
 + gh_trim0 gh_trim1 gh_trim2 gh_trim3 gh_trim4
-+ gl_trim0 gl_trim1 gl_trim2 gl_trim3 gl_trim4 probe settle sinh_bandpass
++ gl_trim0 gl_trim1 gl_trim2 gl_trim3 gl_trim4 probe probe_ref settle sinh_bandpass
 
 * next channel's C1 on each output
 xload out vref sky130_fd_pr__cap_mim_m3_1 w=5.244 l=5.244 m=52 mult=52

@@ -25,11 +25,17 @@ foreach source vgl4 vgl3 vgl2 vgl1 vgl0
 end
 alter vprobe dc=0
 
-* search gh_trim on vout
+* search gh_trim on vout against vref, both read through the same follower
+* vref does not move with gh_trim, so one reading of it serves the search.
+alter vprobe_ref dc=$supply
+op
+let vref_reading = v(out)
+set vref_reading = "$&vref_reading"
+alter vprobe_ref dc=0
 foreach source vgh4 vgh3 vgh2 vgh1 vgh0
   alter $source dc=$supply
   op
-  let reading = v(out) - v(outref)
+  let reading = v(out) - $vref_reading
   if reading > 0
     alter $source dc=0
   end

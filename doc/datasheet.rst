@@ -29,19 +29,20 @@ vdd, vss                supply         1.62 V to 1.98 V
 vin                     input          vref ± 0.25 V, from a source of 10 kΩ or less
 vref                    input          0.9 V at every supply, sources and sinks the replica currents
 iref                    input          20 nA × T/300.15 K (PTAT), into a diode to vss
-out                     output         buffered vout, or vx while probe is high, about vref - 0.54 V
+out                     output         buffered vout, vx while probe is high or vref while probe_ref is high, about vref - 0.54 V
 outref                  output         buffered vref, about vref - 0.54 V
 fcode[2:0]              static input   f0 scales with the code, 0 turns the channel off
 gh_trim[4:0]            static input   offset binary, code 16 is near zero
 gl_trim[4:0]            static input   offset binary, code 16 is near zero
 probe                   static input   high puts vx on out for the trim
+probe_ref               static input   high puts vref on out for the trim, whatever probe is
 settle                  static input   high resets every floating gate and holds C1 on vref
 ======================  =============  =====================================================
 
-The channel has no logic. Its codes, probe and settle are static levels from
-the SoC's register file, so there is no reset, no clock and no timing arc.
-The sign-off checks of logic (a reset test, a digital flow and a planted
-logic fault) therefore do not apply to it.
+The channel has no logic. Its codes, probe, probe_ref and settle are static
+levels from the SoC's register file, so there is no reset, no clock and no
+timing arc. The sign-off checks of logic (a reset test, a digital flow and a
+planted logic fault) therefore do not apply to it.
 
 Operating conditions
 --------------------
@@ -70,17 +71,23 @@ pseudo-resistor stack in seconds to hours.
 The production trim runs at 27 C with vin on vref and reads only pins, with
 settle high for every reading:
 
-1. Set both trim codes to 16 and probe low, and read out - outref.
+1. Set both trim codes to 16, probe and probe_ref low, and read out - outref.
 2. Set probe high (out then carries vx) and search gl_trim, from its top bit
    down, for the reading of step 1. vout does not move with gl_trim, and both
    readings pass the same follower, so its offset drops out.
-3. Set probe low and search gh_trim for out = outref.
-4. Write both codes and pulse settle.
+3. Set probe low and probe_ref high (out then carries vref), and read
+   out - outref.
+4. Set probe_ref low and search gh_trim, from its top bit down, for the
+   reading of step 3. vref does not move with gh_trim, and vout and vref pass
+   the same follower, so the mismatch of the replica on outref stays out of
+   vout.
+5. Write both codes and pulse settle.
 
 The production program is ``python3 -m sinh_bandpass.tester``, and every bench
 runs the same search before it measures. After the trim at 27 C the offset of
 vout stays within 5.8 mV over 0 C to 70 C (trim bench, 20 samples at each
-corner, extracted core).
+corner, extracted core). That run searched gh_trim for out = outref, before
+vref was read through out's follower.
 
 Centre frequency codes
 ----------------------

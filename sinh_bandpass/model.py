@@ -154,7 +154,7 @@ def write_blocks(path, header, netlist):
     for name, vout, vx in [("buffer", sin(BUFFER_V), VREF), ("buffer_vx", VREF, sin(BUFFER_V))]:
         lines.append(f"v{name}_vout {name}_vout 0 {vout}")
         lines.append(f"v{name}_vx {name}_vx 0 {vx}")
-        block("buffer", name, f"x{name} {name}_vout {name}_vx 0 {{ib}} {name}_o {name}_r vref vdd vss buffer")
+        block("buffer", name, f"x{name} {name}_vout {name}_vx 0 0 {{ib}} {name}_o {name}_r vref vdd vss buffer")
         for node in ["o", "r"]:
             lines.append(f"xload_{name}_{node} {name}_{node} vref sky130_fd_pr__cap_mim_m3_1 "
                          f"w=5.244 l=5.244 m=52 mult=52")

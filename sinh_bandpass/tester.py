@@ -71,10 +71,12 @@ class Channel:
 
 
 def trim(channel):
-    """Runs the production search and returns the codes and untrimmed offset."""
+    """Runs the production search and returns the codes, the untrimmed
+    offset and the residual of vout against vref."""
     channel.write_code("gl", MIDSCALE)
     channel.write_code("gh", MIDSCALE)
     channel.pin("probe", False)
+    channel.pin("probe_ref", False)
     untrimmed = channel.read()
 
     # null vx against vout with gl_trim; a higher code lowers vx - vout
@@ -85,12 +87,25 @@ def trim(channel):
     gl_code = successive_approximation(lambda code: channel.write_code("gl", code),
                                        lambda: channel.read() - untrimmed, rising=False)
 
-    # null vout with gh_trim; a higher code raises vout
+    # null vout against vref with gh_trim; a higher code raises vout
+    # Both are read through the main follower, so the replica's mismatch to it
+    # stays out of vout. vref does not move with gh_trim, so one reading of it
+    # serves for the whole search.
     channel.pin("probe", False)
-    gh_code = successive_approximation(lambda code: channel.write_code("gh", code), channel.read,
-                                       rising=True)
-    residual = channel.read()
+    vref_reading = reference_reading(channel)
+    gh_code = successive_approximation(lambda code: channel.write_code("gh", code),
+                                       lambda: channel.read() - vref_reading, rising=True)
+    residual = channel.read() - vref_reading
     return gl_code, gh_code, untrimmed, residual
+
+
+def reference_reading(channel):
+    """out - outref with vref on the main follower's gate."""
+    channel.pin("probe_ref", True)
+    try:
+        return channel.read()
+    finally:
+        channel.pin("probe_ref", False)
 
 
 class Session:
@@ -220,11 +235,13 @@ def main():
             channel = Channel(session, args.vdd)
             session.command(f"option temp={TRIM_TEMP}")
             gl_code, gh_code, untrimmed, residual = trim(channel)
+            follower = reference_reading(channel)
             print(f"trim: gl_trim {gl_code}, gh_trim {gh_code}", flush=True)
 
             # read at the run's temperature: the operating point with the gates
             # released, which the gates drift to, then 4 ms after a settle pulse
             session.command(f"option temp={args.temp}")
+            vref_reading = reference_reading(channel)
             settled = channel.read_released("v(xdut.vout) - v(vref)")
             released, pins = session.averages(["v(xdut.vout) - v(vref)", "v(out) - v(outref)"],
                                               RELEASED_FROM, RELEASED_TO)
@@ -236,7 +253,9 @@ def main():
     print(f"code_margin = {min(gl_code, gh_code, TOP_CODE - gl_code, TOP_CODE - gh_code)}")
     print(f"untrimmed_mv = {1000 * untrimmed:.4f}")
     print(f"residual_pins_mv = {1000 * residual:.4f}")
+    print(f"follower_mismatch_mv = {1000 * follower:.4f}")
     print(f"released_pins_mv = {1000 * pins:.4f}")
+    print(f"released_follower_mv = {1000 * (pins - vref_reading):.4f}")
     print(f"released_mv = {1000 * released:.4f}")
     print(f"settled_mv = {1000 * settled:.4f}")
     print(f"offset_mv = {1000 * max(abs(released), abs(settled)):.4f}")

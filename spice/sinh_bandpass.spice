@@ -2,7 +2,7 @@
 
 .subckt sinh_bandpass vdd vss vin vref iref out outref fcode0 fcode1 fcode2
 + gh_trim0 gh_trim1 gh_trim2 gh_trim3 gh_trim4
-+ gl_trim0 gl_trim1 gl_trim2 gl_trim3 gl_trim4 probe settle
++ gl_trim0 gl_trim1 gl_trim2 gl_trim3 gl_trim4 probe probe_ref settle
 
 * hold C1 on vref while the gates are reset
 xswitch vin vref settle plate vdd vss input_switch
@@ -19,5 +19,5 @@ xtrim_gl ib_trim_gl gl_trim0 gl_trim1 gl_trim2 gl_trim3 gl_trim4
 xbias iref fcode0 fcode1 fcode2 ib_gh ib_gl ib_sinh ib_buffer ib_trim_gh ib_trim_gl
 + vdd vss bias_mirror
 
-xbuffer vout vx probe ib_buffer out outref vref vdd vss buffer
+xbuffer vout vx probe probe_ref ib_buffer out outref vref vdd vss buffer
 .ends sinh_bandpass

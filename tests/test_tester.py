@@ -6,15 +6,21 @@ from sinh_bandpass import tester
 
 
 class Model:
-    """Pins of a channel whose offsets move linearly with the codes."""
+    """Pins of a channel whose offsets move linearly with the codes. out and
+    outref come from two followers with offsets of their own, and every
+    voltage is referred to vref."""
 
-    def __init__(self, vx_offset, vout_offset, gl_step=0.0005, gh_step=0.0005):
+    def __init__(self, vx_offset, vout_offset, gl_step=0.0005, gh_step=0.0005, main_offset=0.0,
+                 replica_offset=0.0):
         self.vx_offset = vx_offset
         self.vout_offset = vout_offset
         self.gl_step = gl_step
         self.gh_step = gh_step
+        self.main_offset = main_offset
+        self.replica_offset = replica_offset
         self.codes = {"gl": 16, "gh": 16}
         self.probe = False
+        self.probe_ref = False
 
     def write_code(self, trim, code):
         self.codes[trim] = code
@@ -22,14 +28,24 @@ class Model:
     def pin(self, name, high):
         if name == "probe":
             self.probe = high
+        elif name == "probe_ref":
+            self.probe_ref = high
 
     def vout(self):
         return self.vout_offset + self.gh_step * (self.codes["gh"] - 15.5)
 
+    def vx(self):
+        return self.vout() + self.vx_offset - self.gl_step * (self.codes["gl"] - 15.5)
+
     def read(self):
-        if self.probe:
-            return self.vout() + self.vx_offset - self.gl_step * (self.codes["gl"] - 15.5)
-        return self.vout()
+        """out - outref: probe_ref puts vref on the main follower, else probe picks vx or vout."""
+        if self.probe_ref:
+            gate = 0.0
+        elif self.probe:
+            gate = self.vx()
+        else:
+            gate = self.vout()
+        return gate + self.main_offset - self.replica_offset
 
 
 @pytest.mark.parametrize("vx_offset, vout_offset", [(0.004, -0.003), (-0.004, 0.003), (0.0, 0.0)])
@@ -62,6 +78,21 @@ def test_gl_search_ignores_the_vout_offset():
     channel = Model(vx_offset=0.0, vout_offset=0.006)
     gl_code, _, _, _ = tester.trim(channel)
     assert gl_code == 15
+
+
+def test_gh_search_nulls_vout_against_vref_through_the_main_follower():
+    # The followers differ by 6 mV. A search of out against outref would end
+    # on gh_trim 9 and leave vout 6 mV below vref.
+    channel = Model(vx_offset=0.002, vout_offset=-0.003, main_offset=0.004, replica_offset=-0.002)
+    gl_code, gh_code, untrimmed, residual = tester.trim(channel)
+    print(f"followers 4 mV and -2 mV: codes {gl_code}, {gh_code}, residual {residual}, vout {channel.vout()}")
+    assert gh_code == 21
+    assert abs(residual) <= channel.gh_step
+    assert abs(channel.vout()) <= channel.gh_step
+    assert abs(channel.vx() - channel.vout()) <= channel.gl_step
+
+    # both selects are left low
+    assert not channel.probe and not channel.probe_ref
 
 
 def test_search_direction_matters():

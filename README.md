@@ -8,7 +8,7 @@ sinh_bandpass is one channel of a hearing-aid filter bank on SKY130 (sky130A). I
    (vref while          │                  ▲                    │ (+, 5:500)
     settle is high)     Cw                 │ ota_gh, 1:10       ▼
                         │        vref ─(+)─┤               ota_gl ────┬─── vout ──► probe mux ──► buffer ──► out
-                       vss       vout ─(-)─┘          (-, 1:504) ◄────┤               ▲ vx        replica ──► outref
+                       vss       vout ─(-)─┘          (-, 1:504) ◄────┤               ▲ vx, vref  replica ──► outref
                                                                       ├── CL ── vss
                                                                       └── sinh_gm, replicas on vref
    iref ──► bias_mirror, fcode[2:0] ──► ota_gh, ota_gl, sinh_gm, buffer, both trim DACs
@@ -38,7 +38,7 @@ Every figure is taken after the trim at 27 C, at the three sign-off corners (tt:
 
 The stability bench builds the G_L follower from the blocks' schematics in both runs, so its two columns are the same. The model bench runs in the extracted run only.
 
-Rows with samples give the worst of 20 fixed-seed mismatch samples at each corner; the offset at 0 C and 70 C is the worse of the two temperatures. Rows that are not met stand in [signoff/pending](signoff/pending) with their reason.
+Rows with samples give the worst of 20 fixed-seed mismatch samples at each corner; the offset at 0 C and 70 C is the worse of the two temperatures. Rows that are not met stand in [signoff/pending](signoff/pending) with their reason. Both runs took gh_trim from a search for out = outref, which was in use before the search read vref through out's follower (section Power-up and trim), so the offset, HD2 and code margin rows include the mismatch of the two followers.
 
 | row | limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | status |
 |---|---|---|---|---|---|---|---|---|
@@ -164,21 +164,22 @@ The tests of the measurement code and the trim program run with:
 | vin | input | vref ± 0.25 V |
 | vref | input | 0.9 V at every supply, sources and sinks the replica currents |
 | iref | input | 20 nA × T/300.15 K into a diode to vss |
-| out, outref | output | buffered vout (vx when probe is high) and buffered vref, about 0.36 V at tt, each loaded by the next channel's 3 pF |
+| out, outref | output | buffered vout (vx when probe is high, vref when probe_ref is high) and buffered vref, about 0.36 V at tt, each loaded by the next channel's 3 pF |
 | fcode[2:0] | static input | f0 scales with the code, code 4 is the design point, 0 turns the channel off |
 | gh_trim[4:0], gl_trim[4:0] | static inputs | offset binary, code 16 is near zero |
 | probe | static input | high puts vx on out for the trim |
+| probe_ref | static input | high puts vref on out through out's own follower for the trim, whatever probe is |
 | settle | static input | high resets every floating gate and holds C1 on vref |
 
-The channel has no logic. Its codes, probe and settle are static levels from the SoC's register file, so the logic checks of a mixed-signal macro (a reset test, a digital flow and a planted logic fault) do not apply to it.
+The channel has no logic. Its codes, probe, probe_ref and settle are static levels from the SoC's register file, so the logic checks of a mixed-signal macro (a reset test, a digital flow and a planted logic fault) do not apply to it.
 
 ## Power-up and trim
 
 Hold settle high for at least 5 ms after the channel is enabled, after every change of fcode and after every change of a trim code. At fcode 1, G_H slews vx from a rail to vref with a quarter of its tail (about 1.6 ms by hand estimate), and the powerup bench checks the 5 ms pulse with vx starting on either rail. While settle is high the floating gates sit on their nodes, and the input switch holds C1 on vref so that a tone at vin stores no charge on them.
 
-The production trim (`python3 -m sinh_bandpass.tester`) runs at 27 C with vin at vref and reads only pins, with settle high for every reading. At DC vx sits one G_L offset away from vout, so gl_trim nulls vx against vout: the tester reads out once with probe low (vout, which gl_trim does not move) and then, with probe high, searches gl_trim for the same reading (vx), so the follower's own offset drops out. With probe low it then searches gh_trim for out = outref, writes both codes and reports the untrimmed offset. Every bench runs the same search in its own deck (benches/trim.ctl) before it measures.
+The production trim (`python3 -m sinh_bandpass.tester`) runs at 27 C with vin at vref and reads only pins, with settle high for every reading. At DC vx sits one G_L offset away from vout, so gl_trim nulls vx against vout: the tester reads out once with probe low (vout, which gl_trim does not move) and then, with probe high, searches gl_trim for the same reading (vx), so the follower's own offset drops out. The G_H search works the same way against vref. The tester reads out once with probe_ref high (vref through out's follower, which gh_trim does not move) and then, with probe and probe_ref low, searches gh_trim for the same reading (vout). The mismatch between out's follower and the replica on outref therefore stays out of vout. The tester writes both codes and reports the untrimmed offset (out - outref at code 16) and the residual (vout's reading less vref's, both through out's follower). Every bench runs the same search in its own deck (benches/trim.ctl) before it measures.
 
-The trim bench then reads vout - vref at the run's temperature twice: at the operating point with settle low, which is where the gates drift to through their stacks, and averaged 4 ms after a 5 ms settle pulse. The offset figure is the worse of the two. It also reports how many steps each code keeps from its rails (trim_code_margin, at least 2).
+The trim bench then reads vout - vref at the run's temperature twice: at the operating point with settle low, which is where the gates drift to through their stacks, and averaged 4 ms after a 5 ms settle pulse. The offset figure is the worse of the two. It also prints the mismatch of the two followers (follower_mismatch_mv, out - outref with probe_ref high), the released reading through out's follower (released_follower_mv, out after the pulse less vref's reading through it), and how many steps each code keeps from its rails (trim_code_margin, at least 2).
 
 ## Simulation settings
 
