@@ -21,13 +21,16 @@ let tone_stop = 5.01m + 300 / f0_hz
 set tone_step = "$&tone_step"
 set tone_stop = "$&tone_stop"
 
-* gmin below the stacks' conductance where the operating point converges
-* At 0 C it converges only at the benches' 1e-13 S, which shunts the stacks
-* there, so that corner's record is faster than silicon.
-if $corner_temp > 10
+* gmin below the stacks' conductance at 70 C only
+* At 27 C and 0 C an operating point at a lower gmin leaves the stacks'
+* inner nodes up to 0.3 V off their neighbours, where the saturated units
+* carry no defined current, or does not converge at all. Those records keep
+* the benches' 1e-13 S, which shunts the stacks and makes them faster than
+* silicon.
+if $corner_temp > 50
   option gmin=1e-15
 end
-option klu
+option sparse
 
 save v(out) v(outref) v(xdut.vout) v(xdut.vx)
 tran $tone_step $tone_stop 0 $tone_step

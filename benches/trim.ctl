@@ -41,6 +41,45 @@ foreach source vgh4 vgh3 vgh2 vgh1 vgh0
   end
 end
 
+* keep the next code instead where it reads nearer zero
+* Adding one clears the trailing ones and sets the lowest zero; taking it
+* back sets the trailing zeros and clears the lowest one. At code 31 there
+* is no next code.
+op
+let below = abs(v(out) - $vref_reading)
+set below = "$&below"
+let gh_code = (@vgh0[dc] + 2 * @vgh1[dc] + 4 * @vgh2[dc] + 8 * @vgh3[dc] + 16 * @vgh4[dc]) / $supply
+if gh_code < 31
+  set carry = 1
+  foreach bit 0 1 2 3 4
+    if $carry = 1
+      let level = @vgh$bit[dc]
+      if level > 0
+        alter vgh$bit dc=0
+      else
+        alter vgh$bit dc=$supply
+        set carry = 0
+      end
+    end
+  end
+  op
+  let above = abs(v(out) - $vref_reading)
+  if above >= $below
+    set borrow = 1
+    foreach bit 0 1 2 3 4
+      if $borrow = 1
+        let level = @vgh$bit[dc]
+        if level > 0
+          alter vgh$bit dc=0
+          set borrow = 0
+        else
+          alter vgh$bit dc=$supply
+        end
+      end
+    end
+  end
+end
+
 * report the codes written
 let gl_code = (@vgl0[dc] + 2 * @vgl1[dc] + 4 * @vgl2[dc] + 8 * @vgl3[dc] + 16 * @vgl4[dc]) / $supply
 let gh_code = (@vgh0[dc] + 2 * @vgh1[dc] + 4 * @vgh2[dc] + 8 * @vgh3[dc] + 16 * @vgh4[dc]) / $supply

@@ -19,11 +19,14 @@ class TesterError(RuntimeError):
     pass
 
 
-def successive_approximation(write, read, rising):
-    """Finds the code whose reading is nearest zero from below (rising) or above.
+def successive_approximation(write, read, rising, nearest=False):
+    """Finds the code whose reading is nearest zero from below (rising) or
+    above, or with nearest the code nearest zero from either side.
 
     write(code) sets the code, read() returns the reading in volts. With
     rising true a higher code gives a higher reading, otherwise a lower one.
+    With nearest the next code is read too and the nearer of the two kept,
+    so that the residual is at most half a step either way.
     """
     code = 0
     for bit in reversed(range(BITS)):
@@ -33,6 +36,12 @@ def successive_approximation(write, read, rising):
         if (reading < 0) == rising:
             code = trial
     write(code)
+    if nearest and code < TOP_CODE:
+        last = read()
+        write(code + 1)
+        if abs(read()) < abs(last):
+            return code + 1
+        write(code)
     return code
 
 
@@ -94,7 +103,7 @@ def trim(channel):
     channel.pin("probe", False)
     vref_reading = reference_reading(channel)
     gh_code = successive_approximation(lambda code: channel.write_code("gh", code),
-                                       lambda: channel.read() - vref_reading, rising=True)
+                                       lambda: channel.read() - vref_reading, rising=True, nearest=True)
     residual = channel.read() - vref_reading
     return gl_code, gh_code, untrimmed, residual
 

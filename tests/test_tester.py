@@ -66,11 +66,23 @@ def test_search_nulls_both_offsets(vx_offset, vout_offset):
 
 
 def test_search_finds_exact_codes():
-    # vx - vout reads 4.85 mV - 0.5 mV x gl_trim during its search, vout
-    # -10.65 mV + 0.5 mV x gh_trim
+    # vx - vout reads 4.85 mV - 0.5 mV x gl_trim during its search, so the
+    # G_L search ends on 9, the last code above zero; vout reads -10.65 mV +
+    # 0.5 mV x gh_trim, so 21 leaves -0.15 mV and 22 leaves 0.35 mV
     channel = Model(vx_offset=-0.0029, vout_offset=-0.0029)
     gl_code, gh_code, _, _ = tester.trim(channel)
     assert (gl_code, gh_code) == (9, 21)
+
+
+@pytest.mark.parametrize("vout_offset, code, residual", [(-0.0012, 18, 0.00005), (-0.0008, 17, -0.00005)])
+def test_search_keeps_the_nearer_code(vout_offset, code, residual):
+    # the last code below zero reads -0.45 mV in the first case and -0.05 mV
+    # in the second; the code above it reads 0.05 mV and 0.45 mV
+    channel = Model(vx_offset=0.0, vout_offset=vout_offset)
+    _, gh_code, _, result = tester.trim(channel)
+    print(f"vout offset {vout_offset}: gh_trim {gh_code}, residual {result:.6f}")
+    assert gh_code == code
+    assert result == pytest.approx(residual, abs=1e-9)
 
 
 def test_gl_search_ignores_the_vout_offset():
