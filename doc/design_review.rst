@@ -5,7 +5,9 @@ The plan of the channel was reviewed before circuit work by working concrete
 cases through it by hand and with the ideal node equations. Each finding below
 names its failing case, how serious it was, what changed and which run covers
 it. Findings A1 to A3 came from the plan's own budget analysis, R1 to R10 from
-the first review, and C1 to C4 from a second review of the plan.
+the first review, C1 to C4 from a second review of the plan, and F1 to F7
+from the review of the first cut on transistors. F8 to F18, from the review
+of the drawn core and of the gate hold, have a table of their own below.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +199,116 @@ the first review, and C1 to C4 from a second review of the plan.
      - f0 is centred with the extracted core by the bias mirror's copies for
        G_H, G_L and the sinh element.
      - f0_hz (extracted core)
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The channel with its drawn core, model and datasheet was run again from a
+clean clone and read period by period, and a 0.5 Vpp tone was held for 300
+periods at tt and ff_hot. F8 to F13 came from that review and F14 to F18 from
+a review of the plan for the gate hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F8
+     - Each gate switch pair's middle node peak-detects the swing on its
+       input side, and the junction towards the gate then passes its
+       saturation current into the gate for as long as a tone lasts. Held for
+       300 periods at ff_hot, vout's mean settled 21 mV below vref and HD2
+       reached 11.6%.
+     - Binding row fails in use at every corner
+     - Each gate's switch is three devices, and the node between the first
+       two is held while settle is low: on G_H by a copy of the gate's own
+       divider, on G_L by vref through a pfet. The node beyond them still
+       peak-detects, but its leakage goes into the held node.
+     - hold_shift_mv (hold bench), hd2_pct, ``make hold``
+   * - F9
+     - The benches' gmin of 1e-13 S sits across every junction and shunts
+       the stacks 30 times at tt and 300 times at ss_cold, so slow figures
+       there are faster and smaller than on silicon.
+     - Figures at tt and ss_cold optimistic
+     - The hold figure takes each gate's junction from the kit's model at a
+       gmin of 1e-21 S and each stack's resistance from its own DC curve. The
+       sustained-tone record runs at 1e-15 S at ff_hot.
+     - hold bench, ``make hold``
+   * - F10
+     - The sinh zero-current point sat 4.7, 4.2 and 6.6 mV above vref and
+       the halves' asymmetry was tuned to cancel it, which left no room for
+       the centre's mismatch, the trim's step or the hold's residue.
+     - Row with no budget
+     - The pfet replica has 24 copies, which puts the null of HD2 at 0.5 Vpp
+       within about 0.3 mV of vref at every corner. The datasheet gives the
+       budget term by term.
+     - hd2_pct, the budget in the datasheet
+   * - F11
+     - The layout script is 1643 lines with repeated runs and hand-typed
+       coordinates, and the core takes twice the area its parts need.
+     - Hard to change
+     - The hold devices are added to the present script. The whole channel
+       is to be redrawn as one macro from shared helpers.
+     - core.area_um2
+   * - F12
+     - signoff's table.md labels every channel row "met on the schematic"
+       although the decks run the extracted core.
+     - Label only
+     - The README and the datasheet say which netlist each figure comes from.
+     - README, datasheet
+   * - F13
+     - ota_gh's schematic said that the back-to-back switches rectify
+       nothing, which F8 shows false.
+     - False comment
+     - The comments of gate_switch, ota_gh and ota_gl describe the hold.
+     - gate_switch, ota_gh and ota_gl schematics
+   * - F14
+     - A middle node driven from vref sits where the gate sits only for
+       G_H's + gate. The gate-side junction conducts more than the stack, so
+       G_H's vout gate is pulled towards vref and the loop moves vout by the
+       gate's offset times that ratio.
+     - Row fails in ordinary operation
+     - G_H's hold nodes follow their gates (a copy of the 1:10 divider with a
+       short pseudo-resistor to vref), and G_H's stacks are two units of
+       W 8 instead of three of W 0.42, about twelve times the conductance,
+       so the junction to stack ratio falls from about 7 to 0.6 to 1.2.
+     - hold_shift_mv, offset_mv, offset_range_mv
+   * - F15
+     - The benches read HD2 and the release offset within 40 ms of the
+       release, in the trimmed state, while the gates relax for seconds to
+       minutes afterwards.
+     - Figures not the product's state
+     - The levels bench reads compression and distortion from the operating
+       point with settle low, where the gates sit on their stacks and holds,
+       and prints vout's mean and its drift there. The trim bench reads the
+       same state.
+     - hd2_pct, compression_db, levels.held_mv, levels.drift_mv, trim.settled_mv
+   * - F16
+     - The G_H trim nulled out against outref, so vout ended one follower
+       mismatch from vref.
+     - Largest HD2 term unbudgeted
+     - The G_H search reads vref through the main follower (probe_ref) and
+       keeps the nearer of its last two codes.
+     - trim (residual_pins_mv, follower_mismatch_mv)
+   * - F17
+     - A drive held at DC leaves G_H's vout gate swinging about 10 mV across
+       its junction, which rectifies a few per cent of the junction's
+       saturation current.
+     - Residue at the 1 mV row
+     - The copy of the divider follows the swing: 0.3 mV is left across the
+       junction at tt and ss_cold, and 7 mV at ff_hot, where the short
+       pseudo-resistor's corner nears f0 and the stack conducts most.
+     - hold bench (each gate's swing against its hold node)
+   * - F18
+     - A short form taken with the benches' gmin measures gmin, and the
+       stack's resistance at 10 mV is not its resistance at the swing it
+       carries.
+     - Figure misleads
+     - The hold bench computes each gate's residual current with no gmin to
+       speak of and each stack's resistance at its own swing, and the
+       sustained tone is recorded at ff_hot with gmin at 1e-15 S.
+     - hold bench, ``make hold``

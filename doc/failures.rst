@@ -214,20 +214,110 @@ ff_hot with the extracted core, levels bench) decides the result. Runs: the
 levels bench at each corner, schematic for attempts 1 and 2, schematic and
 extracted core for attempt 3.
 
-Gate switches pump charge under a sustained tone
+Gate switches pumped charge under a sustained tone
+--------------------------------------------------
+
+Each floating gate's settle switch pair had two junctions facing each other
+across the pair's middle node, and that node had only its own capacitance.
+With a large swing on the input side the middle node charged to the swing's
+peak through the forward junction, and the junction towards the gate then
+passed its saturation current into the gate for as long as the tone lasted.
+Held for 300 periods at ff_hot, vout's mean settled 21 mV below vref and HD2
+reached 11.6% (extracted core). A third switch that held the middle node on
+vref while settle was low stopped the pumping (HD2 attempt 2 above) but pulled
+G_H's vout gate towards vref, because the gate-side junction conducts more
+than the stack: 2.0e-14 S against 2.7e-15 S for three W 0.42 units at tt,
+8.7e-16 S against 6.5e-17 S at ss_cold and 1.9e-12 S against 2.5e-13 S at
+ff_hot (a lone device and a lone unit, gmin 1e-21 S and 1e-18 S).
+
+The fix has three parts. Each gate's switch (gate_switch) is now three nfets
+in series, and the node next to the gate is held while settle is low. The
+node beyond it still peak-detects the input's swing, but what it leaks goes
+into the held node, not the gate. On G_H both held nodes sit on a copy of the
+gate's own 1:10 divider, tied to vref by a short pseudo-resistor, so the
+held node follows the gate's swing and sits on vref in DC; on G_L a pfet
+holds them on vref, which G_L's small gate swings allow. G_H's stacks are two
+units of W 8 instead of three of W 0.42, twelve times the conductance, so
+that the gate-side junction conducts 0.6 to 1.2 times as much as the stack
+instead of 5 to 7 times. A 0.5 Vpp tone held for 300 periods at ff_hot with
+gmin at 1e-15 S now leaves vout's mean within 0.7 mV of vref and HD2 at 0.5%
+(sustain bench, schematic).
+
+The wide stack raised G_H's gain
+--------------------------------
+
+The first two units of W 8 added about 6 fF across G_H's coupling unit
+through their junction and overlap capacitance, so the attenuation fell from
+11.5 to 10.4 and f0 rose by 5%, to 1333 Hz at ff_hot on the schematic
+(ota_gh and ac benches). Each G_H divider now has 11 ground units instead of
+10, which brings the attenuation back to 11.3 and f0 to within 1% of where
+it was.
+
+A hold network on one G_H gate moved vout at the release
+--------------------------------------------------------
+
+The first hold put the divider copy on G_H's vout gate alone, with the +
+gate's switch on vref. The switch's channel charge then split differently
+on the two gates when settle fell, and G_H's loop, which holds the two gates
+together, turned the difference into 2.7 mV more of vout after the release
+at tt (levels bench, schematic, +4.0 mV against +1.3 mV with the old
+switches). Both gates now carry the same switch and the same hold network, so
+their injected charge matches to first order, and vout after the release is
++1.4 mV again.
+
+KLU missed the operating point with the gates released
+------------------------------------------------------
+
+With the hold switches, sample 13 of the 20 ss_cold samples of the levels
+bench failed in the f0 search: KLU found no operating point with settle low,
+and the transient fallback stopped with a time step too small. Sparse 1.3
+found it, as did KLU at a gmin of 1e-12 S. The f0 search and the held-state
+tones now run on Sparse 1.3, and all 20 samples at every corner pass.
+
+The held state depends on the solver at 0 C
+-------------------------------------------
+
+At ss_cold, KLU and Sparse 1.3 each report a converged operating point with
+settle low, and vout differs between them by about 1 mV (−0.52 mV and
+−1.90 mV, one deck, nominal). Every node on a gate, a hold node or a stack
+has 1e-13 S or less to the rest there, so the Newton iteration stops within
+its tolerance at a point the solver's rounding decides. A 300-period
+transient at 27 C that KLU ran with ngspice's default tolerance left vx flat,
+while Sparse 1.3, and KLU at a relative tolerance of 1e-5, both showed vx
+rising by 20 mV in 250 ms; the benches therefore use Sparse 1.3 for the held
+state. The held-state figures at ss_cold carry this uncertainty of about a
+millivolt, which is written down beside the HD2 budget in the datasheet.
+
+Stacks' inner nodes below the benches' gmin
+-------------------------------------------
+
+A 300-period tone at 27 C with gmin at 1e-15 S started from an operating
+point that left G_L's stack nodes 0.25 to 0.31 V below their neighbours.
+A stack unit at that voltage carries its saturation current whatever the
+exact voltage is, so no current fixes those nodes, and vx then rose by
+80 mV/s as the gates took up the units' current (sustain bench, schematic).
+The sustained-tone record keeps 1e-15 S at ff_hot, where the stacks conduct
+more, and the benches' 1e-13 S at tt and ss_cold.
+
+The gate-side current read at the rounding floor
 ------------------------------------------------
 
-This is a limit of the product rather than of a bench. Each floating gate's
-settle switch pair has two junctions that face each other across the pair's
-middle node. With a large swing on the input side, the middle node rectifies
-and about one junction saturation current flows onto the gate, which
-returns only through the pseudo-resistor stack. Within the 40 periods of the
-levels bench this moves vout's mean by -7.2 mV at ff_hot (extracted core).
-Over a tone that lasts longer than the stack's time constant (about 2 s at
-ff_hot and minutes at tt) the gate can move by a few thermal voltages. A
-settle pulse removes the pumped charge. A hold switch on the middle node
-stops the pumping but ties the gate to vref (attempt 2 above), so it is not
-used. No row covers tones longer than the benches, and this remains open.
+The first hold figure read the switch's current on its gate side, in a
+transient of the recorded waveforms. It gave about −6e-18 A on G_H's + gate
+at every corner, which was the rounding of the drain and body terminals'
+sum (a lone device at zero bias reads −1.73e-18 A, which is 2^-59 A) and
+the residue of the capacitive current's integration. The
+bench now reads the current on the hold side and replays the waveforms a
+million times slower, and the + gate's current fell to −4e-20 A at tt.
+
+The G_H trim ended below vref
+-----------------------------
+
+The G_H search kept the last code whose reading sat below zero, so vout ended
+between one step and nothing below vref: −0.50 to −0.30 mV over five tt
+samples (trim bench, schematic), and about three times that in the held state
+of the benches. The search now also reads the next code and keeps the nearer
+of the two, so the residual is at most half a step either way.
 
 G_L's bias devices drawn with other widths than the schematic
 -------------------------------------------------------------
