@@ -66,6 +66,7 @@ proc draw_gl_block {} {
         pseudo_double   pfet_01v8 {w 0.42 l 1 nf 2 topc 1 botc 0}
         pseudo_single   pfet_01v8 {w 0.42 l 1 nf 1 topc 1 botc 0}
         switch  nfet_01v8 {w 0.42 l 0.5 nf 1 topc 1 botc 0}
+        hold    pfet_01v8 {w 0.42 l 0.5 nf 1 topc 1 botc 0}
         mim     cap_mim_m3_1 {w 2.236 l 2.236}
     }
     foreach {key device params} $specs {
@@ -403,59 +404,111 @@ proc draw_gl_block {} {
     apply $rect m1 [expr {$node_source(n,3)-0.2}] 96.0 [expr {$node_source(n,3)+0.2}] 100.4
     apply $via1 $node_source(n,3) 96.25
 
-    # Draw the settle switches
+    # Draw the gate switches
     # Each body sits in its own p-well pocket of a deep nwell, ringed by nwell
-    # on vdd. The left pocket holds inp and the right one gp on the + side,
-    # gn and inn on the - side.
-    foreach {side x0} {p 36.0 n 100.0} {
-        apply $rect dnwell $x0 68.0 [expr {$x0+10.0}] 74.0
-        apply $rect nwell [expr {$x0-0.4}] 67.6 [expr {$x0+10.4}] 69.03
-        apply $rect nwell [expr {$x0-0.4}] 72.97 [expr {$x0+10.4}] 74.4
-        apply $rect nwell [expr {$x0-0.4}] 67.6 [expr {$x0+1.03}] 74.4
-        apply $rect nwell [expr {$x0+8.97}] 67.6 [expr {$x0+10.4}] 74.4
-        apply $rect nwell [expr {$x0+4.4}] 67.6 [expr {$x0+5.6}] 74.4
+    # on vdd. Left to right the pockets hold MB, MC and MA on the + side (bodies
+    # inp, holdp and gp) and MA, MC and MB on the - side (gn, holdn and inn).
+    # Each tap sits on the side of the strip that carries the body's node.
+    foreach {side x0 taps tie} {p 36.0 {left right right} 5.0  n 100.0 {left left right} 12.0} {
+        apply $rect dnwell $x0 68.0 [expr {$x0+14.57}] 74.0
+        apply $rect nwell [expr {$x0-0.4}] 67.6 [expr {$x0+14.97}] 69.03
+        apply $rect nwell [expr {$x0-0.4}] 72.97 [expr {$x0+14.97}] 74.4
+        foreach {left right} {-0.4 1.03  4.4 5.6  8.97 10.17  13.54 14.97} {
+            apply $rect nwell [expr {$x0+$left}] 67.6 [expr {$x0+$right}] 74.4
+        }
 
         # Tap the ring to vdd
-        apply $rect nsd [expr {$x0+2.5}] 73.45 [expr {$x0+7.5}] 73.95
-        apply $rect nsc [expr {$x0+2.7}] 73.615 [expr {$x0+7.3}] 73.785
-        apply $rect li [expr {$x0+2.62}] 73.615 [expr {$x0+7.38}] 73.785
-        apply $rect mcon [expr {$x0+2.7}] 73.615 [expr {$x0+7.3}] 73.785
-        apply $rect m1 [expr {$x0+2.5}] 73.5 [expr {$x0+7.5}] 73.9
-        apply $rect m1 [expr {$x0+4.8}] 73.5 [expr {$x0+5.2}] 75.5
-        apply $via1 [expr {$x0+5.0}] 75.25
+        set t [expr {$x0+$tie}]
+        apply $rect nsd [expr {$x0+2.5}] 73.45 [expr {$x0+12.5}] 73.95
+        apply $rect nsc [expr {$x0+2.7}] 73.615 [expr {$x0+12.3}] 73.785
+        apply $rect li [expr {$x0+2.62}] 73.615 [expr {$x0+12.38}] 73.785
+        apply $rect mcon [expr {$t-2.3}] 73.615 $t 73.785
+        apply $rect m1 [expr {$t-2.5}] 73.5 [expr {$t+0.2}] 73.9
+        apply $rect m1 [expr {$t-0.2}] 73.5 [expr {$t+0.2}] 75.5
+        apply $via1 $t 75.25
 
         # Place the devices and tap each pocket
-        apply $place $cell(switch) gl_block_switch_${side}0 [expr {$x0+2.9}] 70.6
-        apply $place $cell(switch) gl_block_switch_${side}1 [expr {$x0+7.1}] 70.6
-        foreach tap [list [expr {$x0+1.65}] [expr {$x0+8.45}]] strip [list [expr {$x0+2.505}] [expr {$x0+7.495}]] {
+        set devices {}
+        foreach k {0 1 2} tap_side $taps {
+            set edge [expr {$x0 + 1.03 + 4.57*$k}]
+            if {$tap_side eq "left"} {
+                set tap [expr {$edge+0.62}]
+                set d [expr {$edge+1.87}]
+                set strip [expr {$d-0.395}]
+            } else {
+                set d [expr {$edge+1.5}]
+                set tap [expr {$edge+2.85}]
+                set strip [expr {$d+0.395}]
+            }
+            lappend devices $d
+            set tap_x($side,$k) $tap
+            apply $place $cell(switch) gl_block_switch_${side}$k $d 70.6
             apply $rect psd [expr {$tap-0.25}] 70.2 [expr {$tap+0.25}] 70.7
             apply $rect psc [expr {$tap-0.085}] 70.365 [expr {$tap+0.085}] 70.535
             apply $rect li [expr {min($tap,$strip)-0.085}] 70.285 [expr {max($tap,$strip)+0.085}] 70.615
             apply $rect mcon [expr {$tap-0.085}] 70.365 [expr {$tap+0.085}] 70.535
-            apply $rect m1 [expr {$tap-0.2}] 70.2 [expr {$tap+0.2}] 70.7
+            apply $rect m1 [expr {$tap-0.2}] 70.235 [expr {$tap+0.2}] 70.655
         }
+        lassign $devices d0 d1 d2
 
-        # Cross the middle node and join the gates
-        apply $rect m1 [expr {$x0+3.18}] 70.235 [expr {$x0+6.82}] 70.655
-        apply $rect m1 [expr {$x0+2.67}] 70.815 [expr {$x0+7.33}] 71.2
+        # Join the hold and middle nodes and the gates
+        apply $rect m1 [expr {$d0+0.28}] 70.235 [expr {$d1-0.28}] 70.655
+        apply $rect m1 [expr {$d1+0.28}] 70.235 [expr {$d2-0.28}] 70.655
+        apply $rect m1 [expr {$d0-0.23}] 70.815 [expr {$d2+0.23}] 71.2
         apply $rect m1 [expr {$x0+4.8}] 70.815 [expr {$x0+5.2}] 71.3
         apply $via1 [expr {$x0+5.0}] 71.05
         apply $rect m2 [expr {$x0+4.8}] 64.2 [expr {$x0+5.2}] 71.3
     }
     apply $rect m2 7.3 75.0 41.2 75.5
-    apply $rect m2 104.8 75.0 137.2 75.5
+    apply $rect m2 111.8 75.0 137.2 75.5
     apply $via1 7.5 75.25
     apply $via1 137.0 75.25
+
+    # Hold each switch's hold node on vref while settle is low
+    # MH stands in its own nwell on vref, more than 4.5 um above the deep nwell
+    # because that is the spacing to a well on another net.
+    foreach {side hold gate} [list p $tap_x(p,1) 47.5  n $tap_x(n,1) 108.2] {
+        set cx [expr {$hold+0.395}]
+        set source [expr {$cx+0.395}]
+        apply $place $cell(hold) gl_block_hold_$side $cx 80.5
+        apply $rect nwell [expr {$cx-1.05}] 79.15 [expr {$cx+1.05}] 81.03
+        apply $rect nsd [expr {$source-0.205}] 79.4 [expr {$source+0.205}] 79.81
+        apply $rect nsc [expr {$source-0.085}] 79.52 [expr {$source+0.085}] 79.69
+        apply $rect li [expr {$source-0.085}] 79.44 [expr {$source+0.085}] 80.4
+
+        # Lift the hold node from the pocket tap
+        apply $via1 $hold 70.45
+        apply $rect m2 [expr {$hold-0.2}] 70.27 [expr {$hold+0.2}] 79.93
+        apply $rect m1 [expr {$hold-0.115}] 79.57 [expr {$hold+0.115}] 80.2
+        apply $via1 $hold 79.75
+
+        # Bring settle up from the switch gates
+        apply $rect m1 [expr {$gate-0.2}] 70.815 [expr {$gate+0.2}] 80.945
+        apply $rect m1 [expr {$cx-0.23}] 80.715 [expr {$gate+0.2}] 80.945
+
+        # Drop the source to the vref line
+        apply $rect m1 [expr {$source-0.115}] 79.57 [expr {$source+0.115}] 80.2
+        apply $via1 $source 79.75
+        apply $rect m2 [expr {$source-0.18}] 79.57 [expr {$cx+1.4}] 79.93
+        apply $via2 [expr {$cx+1.2}] 79.75
+    }
+
+    # Run vref from its pin to both holds on metal3
+    apply $rect m1 8.65 1.5 8.95 79.28
+    apply $via1 8.8 79.1
+    apply $rect m2 8.62 78.92 8.98 79.94
+    apply $via2 8.8 79.75
+    apply $rect m3 8.61 79.56 [expr {$tap_x(n,1)+1.79}] 79.94
 
     # Connect the switch nodes
     apply $rect m1 37.45 70.2 37.85 96.5
     apply $via1 37.65 96.25
-    apply $rect m1 108.25 70.2 108.65 96.5
-    apply $via1 108.45 96.25
-    apply $rect m1 44.25 70.2 44.65 72.3
+    apply $rect m1 112.82 70.2 113.22 96.5
+    apply $via1 113.02 96.25
+    apply $rect m1 48.82 70.2 49.22 72.3
     apply $rect m1 101.45 70.2 101.85 72.3
-    apply $rect m2 44.25 71.8 54.7 72.3
-    apply $via1 44.45 72.05
+    apply $rect m2 48.82 71.8 54.7 72.3
+    apply $via1 49.02 72.05
     apply $via1 54.5 72.05
     apply $rect m2 93.0 71.8 101.85 72.3
     apply $via1 93.2 72.05
@@ -560,8 +613,8 @@ proc draw_gl_block {} {
     # Draw and label the pins
     foreach {name x width} {
         inp 0.5 1.0  inn 143.5 1.0  out 128.8 1.0  ibias 10.645 1.0
-        settle 5.5 1.0  trimp 76.0 1.0  trimn 84.58 1.0  vdd 137.0 2.0
-        vss 42.015 2.0
+        settle 5.5 1.0  vref 8.8 1.0  trimp 76.0 1.0  trimn 84.58 1.0
+        vdd 137.0 2.0  vss 42.015 2.0
     } {
         set x1 [expr {$x - $width/2.0}]
         set x2 [expr {$x + $width/2.0}]
@@ -639,144 +692,202 @@ proc draw_gh_block {} {
     apply $make gh_block_pmir sky130_fd_pr__pfet_01v8 {w 2 l 4 nf 4 guard 1 botc 0 viagate 0}
     apply $make gh_block_pcas sky130_fd_pr__pfet_01v8 {w 4 l 0.5 nf 2 guard 1 botc 0 viagate 0}
     apply $make gh_block_plong sky130_fd_pr__pfet_01v8 {w 0.42 l 20 nf 1 guard 1 botc 0 viagate 0}
-    apply $make gh_block_pres1 sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 guard 1 botc 0 viagate 0}
-    apply $make gh_block_pres2 sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 2 guard 1 botc 0 viagate 0}
+    apply $make gh_block_pwide sky130_fd_pr__pfet_01v8 {w 8 l 1 nf 1 guard 1 botc 0 viagate 0}
+    apply $make gh_block_pq sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 guard 1 botc 0 viagate 0}
     apply $make gh_block_sw sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 nf 1 guard 1 topc 0 viagate 0}
 
     foreach s {0 1} side {p n} {
-        # place attenuator units
-        # The coupling unit is column 1, row 2, with its ten ground units around it.
-        # Units are spaced so that every MIM keeps 1.34 um from the next bottom plate (capm.11).
-        foreach {c r} {1 0  0 1  1 1  2 1  0 2  1 2  2 2  0 3  1 3  2 3  1 4} {
-            set ux [expr {8.3 * $c}]
-            set uy [expr {10.5 + 6.8 * $r}]
-            apply $place gh_block_c${side}_${c}_$r gh_block_cap $ux $uy $s
-            apply $rect via2 [expr {$ux + 5.72}] [expr {$uy + 2.68}] [expr {$ux + 6.0}] [expr {$uy + 2.96}] $s
+        # place the unit arrays
+        # Rows run bottom to top, g for a ground unit, c for the coupling unit and
+        # . for an empty site. The attenuator stands beside the input quad and the
+        # hold copy above the pfet row. Units are spaced so that every MIM keeps
+        # 1.34 um from the next bottom plate (capm.11).
+        foreach {tag x0 y0 pattern} {
+            a 0.0 17.3 {ggg gcg ggg ggg}
+            h 22.3 54.5 {.g. ggg gcg ggg .g.}
+        } {
+            set rows [llength $pattern]
+            for {set r 0} {$r < $rows} {incr r} {
+                for {set c 0} {$c < 3} {incr c} {
+                    set kind($c,$r) [string index [lindex $pattern $r] $c]
+                }
+            }
+            for {set c 0} {$c < 3} {incr c} {
+                set ux [expr {$x0 + 8.3 * $c}]
+                set top 0
+                for {set r 0} {$r < $rows} {incr r} {
+                    if {$kind($c,$r) eq "."} continue
+                    set uy [expr {$y0 + 6.8 * $r}]
+                    set top [expr {$uy + 5.25}]
+                    apply $place gh_block_${tag}${side}_${c}_$r gh_block_cap $ux $uy $s
+                    if {$c < 2 && $kind($c,$r) eq "g" && $kind([expr {$c + 1}],$r) eq "g"} {
+                        apply $rect m3 [expr {$ux + 7.1}] $uy [expr {$ux + 8.3}] [expr {$uy + 5.64}] $s
+                    }
+                    if {$r < $rows - 1 && $kind($c,$r) eq "g" && $kind($c,[expr {$r + 1}]) eq "g"} {
+                        apply $rect m3 $ux [expr {$uy + 5.64}] [expr {$ux + 7.1}] [expr {$uy + 6.8}] $s
+                    }
+                    if {$kind($c,$r) eq "c"} {
+                        apply $rect via2 [expr {$ux + 5.72}] [expr {$uy + 2.68}] [expr {$ux + 6.0}] [expr {$uy + 2.96}] $s
+                    }
+                }
+                apply $rect m4 [expr {$ux + 1.6}] [expr {$y0 - 1.9}] [expr {$ux + 4.0}] $top $s
+            }
         }
 
-        # tie ground plates to vss
-        apply $rect m2 5.66 19.92 6.06 40.72 $s
-        apply $rect m2 13.96 13.12 14.36 20.32 $s
-        apply $rect m2 13.96 33.52 14.36 40.72 $s
-        apply $rect m2 22.26 19.92 22.66 33.92 $s
-        apply $rect m2 5.66 19.92 14.36 20.32 $s
-        apply $rect m2 5.66 40.32 14.36 40.72 $s
-        apply $rect m2 13.96 33.52 22.66 33.92 $s
-        apply $rect m2 22.26 19.92 33.7 20.32 $s
+        # strap the attenuator's top plates and drop to gp
+        apply $rect m4 0.2 14.5 27.42 16.4 $s
+        apply $rect via3 26.99 14.6 27.31 14.92 $s
+        apply $rect m3 26.94 14.0 27.36 14.97 $s
+        apply $rect via2 27.01 14.1 27.29 14.38 $s
+        apply $rect m2 26.96 13.55 27.34 14.43 $s
+        apply $rect via1 27.02 13.6 27.28 13.86 $s
+
+        # tie the ground units to vss and carry vss up to the hold copy
+        apply $rect m3 23.7 19.5 33.31 20.5 $s
+        apply $rect m3 32.95 19.5 33.31 54.5 $s
+        apply $rect via2 32.99 20.62 33.27 20.9 $s
+        apply $rect m2 32.94 19.94 33.32 20.95 $s
         apply $rect m1 32.95 19.9 33.7 20.34 $s
         apply $rect via1 33.0 19.99 33.26 20.25 $s
         apply $rect mcon 33.475 20.03 33.645 20.2 $s
 
-        # run coupling plate to input
-        apply $rect m2 13.96 26.72 16.15 27.12 $s
-        apply $rect m2 15.75 7.7 16.15 27.12 $s
+        # run the attenuator's coupling plate to the input line
+        apply $rect m2 13.96 26.72 17.3 27.12 $s
+        apply $rect m2 16.9 7.7 17.3 27.12 $s
 
-        # strap top plates to gate
-        apply $rect m4 1.6 9.2 4.0 35.9 $s
-        apply $rect m4 9.9 9.2 12.3 42.7 $s
-        apply $rect m4 18.2 9.2 20.6 35.9 $s
-        apply $rect m4 0.2 9.2 25.0 10.2 $s
-        foreach {x1 x2 vx1 vx2} {0.1 2.1 0.4 0.8  24.0 26.0 24.3 24.7} {
-            apply $rect m3 $x1 9.2 $x2 10.2 $s
-            apply $rect via3 $vx1 9.5 $vx2 9.9 $s
-        }
-        apply $rect m2 1.35 8.69 1.93 9.95 $s
-        apply $rect via2 1.5 9.56 1.78 9.84 $s
-        apply $rect via1 1.5 8.74 1.76 9.0 $s
-        apply $rect m2 25.35 9.45 27.35 9.95 $s
-        apply $rect via2 25.5 9.56 25.78 9.84 $s
-        apply $rect via1 27.02 9.57 27.28 9.83 $s
+        # strap the hold copy's top plates
+        apply $rect m4 22.5 52.6 44.2 53.6 $s
 
-        # place pseudo-resistor stack
-        # Every stack node has its own n-well, because each pfet body sits on its source.
-        apply $place gh_block_r${side}_gate gh_block_pres1 0.5 3.5 $s
-        apply $place gh_block_r${side}_1 gh_block_pres2 4.73 3.5 $s
-        apply $place gh_block_r${side}_2 gh_block_pres2 10.25 3.5 $s
-        apply $place gh_block_r${side}_in gh_block_pres1 15.77 3.5 $s
+        # run the hold copy's coupling plate down to the input line
+        apply $rect m2 36.26 52.04 36.66 71.12 $s
+        apply $rect via2 36.36 52.1 36.64 52.38 $s
+        apply $rect m3 36.3 7.7 36.7 52.43 $s
+        apply $rect via2 36.36 7.76 36.64 8.04 $s
 
-        # tie sources to wells
-        foreach x {1.25 6.77 12.29 17.81} {
-            apply $rect li $x 3.85 [expr {$x + 0.17}] 4.22 $s
+        # place the stack, two pseudo_res_wide units
+        # Each pfet has its own n-well with its source tied to the ring, and its
+        # gate to the drain, which faces the next device in the stack.
+        foreach {name x source} {a 0.5 left  b 4.8 right  c 9.1 left  d 13.4 right} {
+            apply $place gh_block_r${side}_$name gh_block_pwide $x 2.0 $s
+            if {$source eq "left"} {
+                apply $rect li [expr {$x + 0.75}] 2.18 [expr {$x + 0.92}] 2.8 $s
+                apply $rect li [expr {$x + 1.85}] 10.7 [expr {$x + 2.21}] 11.145 $s
+            } else {
+                apply $rect li [expr {$x + 2.04}] 2.18 [expr {$x + 2.21}] 2.8 $s
+                apply $rect li [expr {$x + 0.75}] 10.7 [expr {$x + 1.11}] 11.145 $s
+            }
         }
 
-        # tie gates to drains
-        foreach {x1 x2} {2.48 2.71  5.48 5.71  8.0 8.23  11.0 11.23  13.52 13.75  16.52 16.75} {
-            apply $rect li $x1 4.895 $x2 5.065 $s
+        # join the stack nodes
+        apply $rect m1 2.51 10.3 5.75 10.56 $s
+        apply $rect m1 6.81 3.0 10.05 3.26 $s
+        apply $rect m1 11.11 10.3 14.35 10.56 $s
+        apply $rect m1 15.41 3.0 20.15 3.26 $s
+
+        # lift the gate end to the top-plate strap
+        apply $rect m1 1.205 10.5 1.465 13.32 $s
+        apply $rect via1 1.205 13.0 1.465 13.26 $s
+        apply $rect m2 1.15 12.95 1.52 14.1 $s
+        apply $rect via2 1.195 13.75 1.475 14.03 $s
+        apply $rect m3 1.145 13.7 1.525 15.3 $s
+        apply $rect via3 1.175 14.85 1.495 15.17 $s
+
+        # place the gate switch
+        # MB, MC and MA from the outside in, each body in its own p-well of the
+        # deep n-well drawn below: inp, holdp and gp on the + side.
+        foreach name {b c a} x {37.12 40.58 44.04} {
+            apply $place gh_block_s${side}_$name gh_block_sw $x 5.03 $s
+
+            # drop the gate to settle
+            set g [expr {$x + 1.085}]
+            apply $rect mcon [expr {$g + 0.06}] 5.72 [expr {$g + 0.23}] 5.89 $s
+            apply $rect m1 $g 2.7 [expr {$g + 0.29}] 5.92 $s
+            apply $rect via1 [expr {$g + 0.015}] 2.77 [expr {$g + 0.275}] 3.03 $s
         }
-        foreach x {2.54 5.48 8.06 11.0 13.58 16.52} {
-            apply $rect li $x 4.6 [expr {$x + 0.17}] 5.065 $s
-        }
 
-        # join drains between wells
-        foreach {x1 x2} {2.495 5.695  8.015 11.215  13.535 16.735} {
-            apply $rect m1 $x1 6.0 $x2 6.26 $s
-            apply $rect m1 $x1 4.24 [expr {$x1 + 0.26}] 6.26 $s
-            apply $rect m1 [expr {$x2 - 0.26}] 4.24 $x2 6.26 $s
-        }
-
-        # connect stack ends
-        apply $rect mcon 1.545 5.41 1.715 5.58 $s
-        apply $rect m1 1.5 5.35 1.76 9.05 $s
-        apply $rect mcon 18.38 4.5 18.55 4.67 $s
-        apply $rect m1 18.35 4.44 20.15 4.73 $s
-
-        # place settle switches
-        # Each switch body is its own p-well in the deep n-well drawn below.
-        apply $place gh_block_s${side}_in gh_block_sw 40.58 5.03 $s
-        apply $place gh_block_s${side}_gate gh_block_sw 44.04 5.03 $s
-
-        # tie outer terminals to bodies
-        apply $rect li 41.33 6.52 41.5 6.89 $s
+        # tie each body to its node
+        apply $rect li 37.87 6.52 38.04 6.89 $s
+        apply $rect li 42.12 6.52 42.29 6.89 $s
         apply $rect li 45.58 6.52 45.75 6.89 $s
 
-        # join switch middle node
-        apply $rect m1 42.075 6.08 42.335 7.56 $s
-        apply $rect m1 44.745 6.08 45.005 7.56 $s
-        apply $rect m1 42.075 7.3 45.005 7.56 $s
+        # join the middle node and the hold node
+        foreach {x1 x2} {38.615 41.545  42.075 45.005} {
+            apply $rect m1 $x1 6.08 [expr {$x1 + 0.26}] 7.56 $s
+            apply $rect m1 [expr {$x2 - 0.26}] 6.08 $x2 7.56 $s
+            apply $rect m1 $x1 7.3 $x2 7.56 $s
+        }
 
-        # bring bodies up
-        apply $rect mcon 40.93 6.89 41.1 7.06 $s
-        apply $rect m1 40.885 6.83 41.145 8.1 $s
-        apply $rect via1 40.885 7.77 41.145 8.03 $s
+        # bring the input and gate bodies up to their lines
+        apply $rect mcon 37.47 6.89 37.64 7.06 $s
+        apply $rect m1 37.425 6.83 37.685 8.1 $s
+        apply $rect via1 37.425 7.77 37.685 8.03 $s
         apply $rect mcon 45.98 6.89 46.15 7.06 $s
         apply $rect m1 45.935 6.83 46.195 8.7 $s
         apply $rect via1 45.935 8.37 46.195 8.63 $s
 
-        # drop gates to settle
-        foreach x {41.665 45.125} {
-            apply $rect mcon [expr {$x + 0.06}] 5.72 [expr {$x + 0.23}] 5.89 $s
-            apply $rect m1 $x 2.7 [expr {$x + 0.29}] 5.92 $s
-            apply $rect via1 [expr {$x + 0.015}] 2.77 [expr {$x + 0.275}] 3.03 $s
-        }
-
         # route input and gate lines
-        apply $rect m2 15.75 7.7 41.145 8.1 $s
+        apply $rect m2 16.9 7.7 37.685 8.1 $s
         apply $rect via1 19.87 7.77 20.13 8.03 $s
         apply $rect m1 19.85 1.0 20.15 8.1 $s
         apply $rect m2 27.0 8.3 46.195 8.7 $s
         apply $rect via1 27.02 8.37 27.28 8.63 $s
+
+        # lift the hold node to the hold copy's strap
+        apply $rect via1 43.37 7.3 43.63 7.56 $s
+        apply $rect m2 43.32 7.24 44.14 7.62 $s
+        apply $rect via2 43.8 7.29 44.08 7.57 $s
+        apply $rect m3 43.74 7.24 44.14 53.27 $s
+        apply $rect via3 43.78 52.9 44.1 53.22 $s
+
+        # place the hold pseudo-resistor to vref
+        # MQPA sits in its own n-well on the hold node, MQPB in one on vref.
+        apply $place gh_block_q${side}_a gh_block_pq 18.52 9.5 $s
+        apply $place gh_block_q${side}_b gh_block_pq 21.9 9.5 $s
+        apply $rect li 19.27 9.68 19.44 10.3 $s
+        apply $rect li 19.71 10.6 19.88 11.065 $s
+        apply $rect li 22.65 10.6 22.82 11.065 $s
+        apply $rect li 23.09 9.68 23.26 10.3 $s
+        apply $rect m1 19.68 10.26 22.85 10.5 $s
+
+        # run vref up from its pin
+        apply $rect mcon 22.915 9.68 23.085 9.85 $s
+        apply $rect m1 22.85 1.0 23.15 9.9 $s
+
+        # carry the hold node across on metal4
+        apply $rect via3 43.78 11.6 44.1 11.92 $s
+        apply $rect m4 18.57 11.55 44.2 12.0 $s
+        apply $rect mcon 18.7 10.0 18.87 10.17 $s
+        apply $rect m1 18.655 9.93 18.915 10.79 $s
+        apply $rect via1 18.655 10.47 18.915 10.73 $s
+        apply $rect m2 18.6 10.42 18.97 11.42 $s
+        apply $rect via2 18.645 11.09 18.925 11.37 $s
+        apply $rect m3 18.595 11.04 18.975 12.0 $s
+        apply $rect via3 18.625 11.6 18.945 11.92 $s
     }
+
+    # join the vss lane to the guard rings
+    apply $rect m2 60.68 19.92 63.2 20.32
 
     # draw deep n-well
     # The ring overlaps the deep n-well by 0.4 um outside and 1.03 um inside, and
-    # 1 um strips split it into four p-wells. The tap on its lower side ties it to vdd.
-    apply $rect dnwell 39.55 4.0 54.45 8.27
-    apply $rect nwell 39.15 3.6 54.85 5.03
-    apply $rect nwell 39.15 7.24 54.85 8.67
-    foreach {x1 x2} {39.15 40.58  43.04 44.04  46.5 47.5  49.96 50.96  53.42 54.85} {
+    # 1 um strips split it into six p-wells. The tap on its lower side ties it to vdd.
+    apply $rect dnwell 36.09 4.0 57.91 8.27
+    apply $rect nwell 35.69 3.6 58.31 5.03
+    apply $rect nwell 35.69 7.24 58.31 8.67
+    foreach {x1 x2} {35.69 37.12  39.58 40.58  43.04 44.04  46.5 47.5  49.96 50.96  53.42 54.42  56.88 58.31} {
         apply $rect nwell $x1 5.03 $x2 7.24
     }
-    apply $rect nsd 39.88 4.13 54.12 4.42
-    apply $rect nsc 40.0 4.19 54.0 4.36
-    apply $rect li 39.92 4.19 54.08 4.36
-    apply $rect mcon 53.3 4.19 53.47 4.36
-    apply $rect m1 53.24 4.1 54.06 4.45
-    apply $rect via1 53.75 4.145 54.01 4.405
-    apply $rect m2 53.7 4.095 62.0 4.455
+    apply $rect nsd 36.42 4.13 57.58 4.42
+    apply $rect nsc 36.54 4.19 57.46 4.36
+    apply $rect li 36.46 4.19 57.54 4.36
+    apply $rect mcon 56.76 4.19 56.93 4.36
+    apply $rect m1 56.7 4.1 57.52 4.45
+    apply $rect via1 57.21 4.145 57.47 4.405
+    apply $rect m2 57.16 4.095 62.0 4.455
     apply $rect via1 61.57 4.145 61.83 4.405
 
     # draw settle line
-    apply $rect m2 41.6 2.7 52.4 3.1
+    apply $rect m2 38.2 2.7 55.8 3.1
 
     # place bias and tail rows
     # The lower row holds XMBP in finger 0 and XMB in fingers 1 to 5.
@@ -1024,8 +1135,8 @@ proc draw_gh_block {} {
     apply $rect via1 62.77 19.99 63.03 20.25
 
     # draw pins
-    foreach {name x w} {inp 20.0 1  out 26.275 1  trimp 30.3 1  ibias 36.275 1  settle 47.0 1
-                        vdd 57.0 2  vss 62.9 2  trimn 67.4 1  inn 74.0 1} {
+    foreach {name x w} {inp 20.0 1  vref 23.0 1  out 26.275 1  trimp 30.3 1  ibias 36.275 1  settle 47.0 1
+                        vdd 57.0 2  vss 62.9 2  trimn 67.4 1  vref 71.0 1  inn 74.0 1} {
         set x1 [expr {$x - $w / 2.0}]
         set x2 [expr {$x + $w / 2.0}]
         apply $rect m2 $x1 0 $x2 2.0
@@ -1300,13 +1411,13 @@ proc draw_sinh_block {} {
         # join gates and collect vref
         apply $rect li 2.6 [expr {$y + 5.035}] 71.0 [expr {$y + 5.205}]
         apply $mcon 66.7 [expr {$y + 5.12}]
-        apply $rect m2 0.3 [expr {$y - 4.0}] 71.09 [expr {$y - 3.6}]
-        apply $via 0.5 [expr {$y - 3.8}]
+        apply $rect m2 -7.4 [expr {$y - 4.0}] 71.09 [expr {$y - 3.6}]
+        apply $via -7.2 [expr {$y - 3.8}]
     }
 
     # route vout and vdd off XM12
-    apply $rect m2 4.8 29.05 53.89 29.45
-    apply $via 5.0 29.25
+    apply $rect m2 -5.8 29.05 53.89 29.45
+    apply $via -5.6 29.25
     apply $rect m2 45.2 30.45 130.28 30.85
     apply $via 130.08 30.65
 
@@ -1436,21 +1547,21 @@ proc draw_sinh_block {} {
     apply $rect m2 89.96 91.55 126.0 91.95
 
     # draw the vref well of the pfet sinh array
-    apply $rect nwell 0.4 49.3 85.6 103.5
+    apply $rect nwell -5.0 49.3 85.6 103.5
     foreach y {49.9 76.45 103.0} {
-        apply $rect nsd 0.8 [expr {$y - 0.25}] 85.3 [expr {$y + 0.25}]
-        apply $rect nsc 1.0 [expr {$y - 0.085}] 85.1 [expr {$y + 0.085}]
-        apply $rect li 0.35 [expr {$y - 0.085}] 85.18 [expr {$y + 0.085}]
-        apply $mcon 0.5 $y
+        apply $rect nsd -4.6 [expr {$y - 0.25}] 85.3 [expr {$y + 0.25}]
+        apply $rect nsc -4.4 [expr {$y - 0.085}] 85.1 [expr {$y + 0.085}]
+        apply $rect li -7.35 [expr {$y - 0.085}] 85.18 [expr {$y + 0.085}]
+        apply $mcon -7.2 $y
     }
 
     # place the pfet sinh array
-    # Twenty-three identical eight-finger copies in two rows, XM13 in the middle
+    # Twenty-five identical eight-finger copies in two rows, XM13 in the middle
     # of the lower row. Sources are even strips, drains odd ones.
-    foreach y {63.15 89.7} row {b a} count {11 12} x0 {9.45 6.0} {
+    foreach y {63.15 89.7} row {b a} count {13 12} x0 {-0.9 2.55} {
         for {set k 0} {$k < $count} {incr k} {
             set x [expr {$x0 + 6.9 * $k}]
-            set sinh [expr {$row eq "b" && $k == 5}]
+            set sinh [expr {$row eq "b" && $k == 6}]
             if {$sinh} {
                 apply $place sinh_block_xm13 sinh_block_pcopy $x $y
             } else {
@@ -1470,14 +1581,14 @@ proc draw_sinh_block {} {
         }
         apply $rect li [expr {$x0 - 3.3}] [expr {$y + 12.555}] 87.45 [expr {$y + 12.725}]
         apply $mcon 87.3 [expr {$y + 12.64}]
-        apply $rect m2 0.3 [expr {$y - 10.2}] [expr {$x + 3.36}] [expr {$y - 9.8}]
-        apply $via 0.5 [expr {$y - 10.0}]
+        apply $rect m2 -7.4 [expr {$y - 10.2}] [expr {$x + 3.36}] [expr {$y - 9.8}]
+        apply $via -7.2 [expr {$y - 10.0}]
     }
 
     # route vout and vss off XM13
-    apply $rect m2 4.8 54.95 47.31 55.35
-    apply $via 5.0 55.15
-    apply $rect m2 41.38 56.95 86.3 57.35
+    apply $rect m2 -5.8 54.95 43.86 55.35
+    apply $via -5.6 55.15
+    apply $rect m2 37.93 56.95 86.3 57.35
     apply $via 86.1 57.15
 
     # carry vn from XM9 to the nfet sinh array
@@ -1487,8 +1598,8 @@ proc draw_sinh_block {} {
 
     # draw vertical lanes
     foreach {x y1 y2} {
-        0.5 1.34 103.15
-        5.0 1.34 55.31
+        -7.2 1.34 103.15
+        -5.6 1.34 55.31
         66.7 13.925 48.76
         86.1 1.34 57.31
         87.3 51.79 102.485
@@ -1505,7 +1616,7 @@ proc draw_sinh_block {} {
     }
 
     # draw pins
-    foreach {name x width} {vref 0.5 1.0  vout 5.0 1.0  vss 86.1 2.0  ibias 117.2 1.0  vdd 130.08 2.0} {
+    foreach {name x width} {vref -7.2 1.0  vout -5.6 1.0  vss 86.1 2.0  ibias 117.2 1.0  vdd 130.08 2.0} {
         set x1 [expr {$x - $width / 2.0}]
         set x2 [expr {$x + $width / 2.0}]
         apply $rect m2 $x1 0 $x2 2.0
@@ -1567,10 +1678,11 @@ proc draw_core {} {
     # list the pins, x in each part's own coordinates
     set pins {
         gl_block {vx 0.5 1.0  vout 143.5 1.0  vout 128.8 1.0  ib_gl 10.645 1.0  settle 5.5 1.0
-                  trim_gl_p 76.0 1.0  trim_gl_n 84.58 1.0  vdd 137.0 2.0  vss 42.015 2.0}
-        gh_block {vref 20.0 1.0  vx 26.275 1.0  trim_gh_p 30.3 1.0  ib_gh 36.275 1.0  settle 47.0 1.0
-                  vdd 57.0 2.0  vss 62.9 2.0  trim_gh_n 67.4 1.0  vout 74.0 1.0}
-        sinh_block {vref 0.5 1.0  vout 5.0 1.0  vss 86.1 2.0  ib_sinh 117.2 1.0  vdd 130.08 2.0}
+                  vref 8.8 1.0  trim_gl_p 76.0 1.0  trim_gl_n 84.58 1.0  vdd 137.0 2.0  vss 42.015 2.0}
+        gh_block {vref 20.0 1.0  vref 23.0 1.0  vx 26.275 1.0  trim_gh_p 30.3 1.0  ib_gh 36.275 1.0
+                  settle 47.0 1.0  vdd 57.0 2.0  vss 62.9 2.0  trim_gh_n 67.4 1.0  vref 71.0 1.0
+                  vout 74.0 1.0}
+        sinh_block {vref -7.2 1.0  vout -5.6 1.0  vss 86.1 2.0  ib_sinh 117.2 1.0  vdd 130.08 2.0}
     }
 
     # assign the channel tracks on metal3, top to bottom
@@ -1602,8 +1714,8 @@ proc draw_core {} {
     # Each pin drops on metal2 to its own level of the upper channel, runs on
     # metal3 to its riser, and the riser falls on metal2 to its track.
     foreach {net px width level riser} {
-        plate 16.0 1.0 168.0 254.0  vx 32.79 1.0 165.0 257.0
-        vss 49.2 2.0 161.0 261.0  vout 74.29 1.0 157.0 265.0
+        plate 16.0 1.0 168.0 252.0  vx 32.79 1.0 165.0 255.0
+        vss 49.2 2.0 161.0 259.0  vout 74.29 1.0 157.0 263.0
     } {
         set x1 [expr {200.0 + $px - $width/2.0}]
         set x2 [expr {200.0 + $px + $width/2.0}]
