@@ -68,7 +68,13 @@ class Channel:
         return self.session.value("v(out) - v(outref)")
 
     def read_released(self, expression):
-        """An expression at the operating point with the gates released."""
+        """An expression at the operating point with the gates released.
+
+        The reading switches the session to Sparse 1.3, which finds this
+        operating point where KLU misses it in some mismatch samples at 0 C,
+        and the session stays on it.
+        """
+        self.session.command("option sparse")
         self.pin("settle", False)
         try:
             return self.session.value(expression)
