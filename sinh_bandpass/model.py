@@ -30,7 +30,7 @@ SINH_SWEEP_V = 0.2
 FIT_AMPLITUDES_V = np.linspace(0.005, 0.15, 30)
 # levels of the compression curve, 5 mVpp to 0.5 Vpp in 5 dB steps
 LEVELS_VPP = 0.005 * 10 ** (np.arange(9) * 5 / 20)
-TONE_START = 4.5e-3           # as in the levels bench, before settle falls
+TONE_START = 4.5e-3           # before settle falls, as in the release bench
 TONE_PERIODS = 20
 READ_PERIODS = 10
 POINTS_PER_PERIOD = 64
