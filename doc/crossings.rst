@@ -5,9 +5,8 @@ The sign-off corners pair slow devices with cold and low supply, and fast
 devices with hot and high supply. The crossings below pair them the other
 ways that the specification's ranges allow. Each case ran once, on the
 schematic, with ``make crossings`` (configuration crossings/crossings.toml,
-outside CI). These runs predate the change of G_L's bias devices to the
-drawn widths (doc/failures.rst), which raised G_L's tail in the schematic by
-9%, and they were not run again.
+outside CI), on 2026-12-23 with the gate hold and the pfet replica of 24
+copies in place.
 
 .. list-table::
    :header-rows: 1
@@ -58,28 +57,34 @@ Block benches
      - 0.217
    * - ota_gh
      - gm of the pair, uS
-     - 0.290
+     - 0.291
      - 0.308
-     - 0.289
-     - 0.309
+     - 0.290
+     - 0.310
+   * - ota_gh
+     - attenuator corner on the vout input, Hz
+     - 0.075
+     - 8.6
+     - 0.086
+     - 7.5
    * - ota_gl
      - VSD of the output mirror, V
-     - no operating point
-     - 0.139
-     - no operating point
-     - 0.142
+     - 0.064
+     - 0.133
+     - 0.064
+     - 0.136
    * - ota_gl
      - attenuator corner on the vout input, Hz
-     - no operating point
-     - 17.6
-     - no operating point
-     - 14.6
+     - 0.23
+     - 4.1
+     - 0.28
+     - 3.4
    * - sinh_gm
      - vp, V
-     - 0.389
-     - 0.623
-     - 0.389
-     - 0.623
+     - 0.392
+     - 0.627
+     - 0.392
+     - 0.627
    * - sinh_gm
      - vdd - vn, V
      - 0.256
@@ -87,11 +92,17 @@ Block benches
      - 0.256
      - 0.749
    * - sinh_gm
+     - zero-current point above vref, mV
+     - 5.29
+     - 7.44
+     - 5.29
+     - 7.97
+   * - sinh_gm
      - ratio asymmetry at 100 mV
-     - 0.028
-     - -0.008
-     - 0.028
-     - -0.039
+     - -0.037
+     - -0.090
+     - -0.037
+     - -0.121
    * - input_switch
      - on-resistance at 0.9 V, kohm
      - 64.5
@@ -101,9 +112,9 @@ Block benches
    * - trim_dac
      - largest DNL of the G_L DAC, LSB
      - 0.061
-     - 0.027
+     - 0.029
      - 0.061
-     - 0.046
+     - 0.047
    * - bias_mirror
      - cascode margin at fcode 7, V
      - 0.250
@@ -118,28 +129,26 @@ Block benches
      - 0.817
    * - stability
      - phase margin of the G_L follower, degrees
-     - 126.1
-     - 128.1
-     - 125.2
-     - 128.8
+     - 128.4
+     - 134.7
+     - 127.3
+     - 135.4
 
-The lone G_L bench finds no operating point with its switches open at ss and
-0 C, neither at these crossings nor at the ss_cold corner. ngspice reaches
-that point only through its transient fallback, which fails here. G_L works
-in the whole channel at ss and 0 C (levels and ac benches at ss_cold), so
-this is a limit of the block bench and not of the block.
+G_L's block bench now finds its operating point with the switches open at ss
+and 0 C, because each gate reaches vref through its hold switch; before the
+hold it found none there.
 
-The G_L attenuator on the vout input has its corner at 17.6 Hz at
-fast_hot_low and 14.6 Hz at ff_rc_high (21.2 Hz at the ff_hot corner), above
-the plan's 10 Hz but well below the 100 Hz where the noise band starts. No
-row depends on it.
+G_H's attenuator has its corner at 8.6 Hz at fast_hot_low and 7.5 Hz at
+ff_rc_high, under the plan's 10 Hz, since its stacks are the wide ones. G_L's
+vout input has its corner at 4.1 Hz and 3.4 Hz. The corners at 0 C are set by
+the benches' gmin and say nothing about silicon, where they are lower still.
 
 The input switch's on-resistance of 64.5 kohm at 0.9 V, ss and 1.62 V stays
 far below the 53 Mohm that would move the input corner into the band.
 
-The pseudo-resistor bench has no supply, so its crossings are the
-temperature and device corners that sign-off already runs: 3.3e14 ohm for a
-stack of three at ss_cold and 3.6e12 ohm at ff_hot (10 mV per unit).
+The pseudo-resistor stacks were not run at the crossings; their resistance
+follows the temperature and the device corner, which the sign-off corners
+already span (hold bench, section Gate hold of the README).
 
 Whole channel at fast and hot with low supply
 ---------------------------------------------
@@ -151,22 +160,23 @@ Whole channel at fast and hot with low supply
      - fast_hot_low
      - Limit
    * - f0
-     - 972.5 Hz
+     - 1106 Hz
      - 750 Hz to 1250 Hz
    * - Q
-     - 2.80
+     - 2.90
      - 1.5 to 4
    * - compression
-     - 11.11 dB
+     - 11.26 dB
      - at least 10 dB
    * - THD at 0.5 Vpp
-     - 11.2%
+     - 11.1%
      - at most 5% (out of reach)
    * - HD2 at 0.5 Vpp
-     - 2.37%
+     - 0.79%
      - at most 2%
 
-HD2 misses its limit here for the same reason as at ff_hot: at 70 C the
-junctions of G_H's gate switches rectify the vout swing and move vout's mean
-by -5.4 mV against the sinh element's centre. The case stands in
-signoff/pending beside the HD2 row.
+HD2 here is read from the held state, as in the levels bench, with vout's
+mean 0.59 mV above vref. Before the gate hold it was 2.37%, because the gate
+switches rectified the vout swing, and the case stood in signoff/pending; it
+is met now and left the list. The f0 and Q of this table are the schematic's,
+whose f0 runs 10% to 14% above the extracted core's.

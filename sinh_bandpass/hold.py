@@ -18,7 +18,8 @@ POINTS_PER_PERIOD = 128
 # junction's own conductance
 JUNCTION_GMIN = 1e-21
 SLOWER = 1e6
-UNIT_SWEEP_V = 0.2
+RAMP_V_PER_S = 4.5e-5
+UNIT_SWEEP_V = 0.45
 
 # each floating gate: its hold node, its input node, its stack from the gate
 # to the input node, and the stack's unit
@@ -96,9 +97,9 @@ def write_channel(path, root, header, netlist, columns):
         "echo \"gl_vout = $&gl_vout\"",
         "echo \"gl_vx = $&gl_vx\"",
         "alter vgl0 dc=$gl_bit",
-        # tone from the held state, with Sparse 1.3 as in the levels bench
+        # tone from the held state, with the solver and gmin of the levels bench
         "alter vsettle dc=0",
-        "option sparse",
+        "option sparse gmin=2e-13",
         "tran $tone_step $tone_stop 0 $tone_step",
         "set wr_singlescale",
         f"wrdata waves.txt {' '.join(columns)}",
@@ -134,13 +135,22 @@ def write_junction(path, header, time, gate, hold):
 
 
 def write_unit(path, header, netlist, unit):
-    """DC sweep of one stack unit across zero."""
+    """One stack unit's current over its voltage, as a slow ramp from zero
+    outwards each way. A DC sweep leaves a saturated unit's middle node to
+    gmin stepping and the transient fallback at 0 C, while the ramp carries
+    it along; at 45 uV/s its capacitive current stays below 1e-18 A."""
     ports, body = subcircuit(netlist, unit)
+    span = UNIT_SWEEP_V / RAMP_V_PER_S
     lines = ["stack unit", f".include {header}", f".subckt {unit} {' '.join(ports)}"] + body
-    lines += [".ends", f".option gmin={JUNCTION_GMIN:g} abstol={JUNCTION_GMIN:g}", f"va a 0 {VREF}", f"vb b 0 {VREF}",
+    lines += [".ends", f".option gmin={JUNCTION_GMIN:g} abstol={JUNCTION_GMIN:g}",
+              f"va a 0 pwl(0 {VREF} {span:g} {VREF - UNIT_SWEEP_V:g})", f"vb b 0 {VREF}",
               f"xunit a b {unit}", ".control", "set num_threads=1",
-              f"dc va {VREF - UNIT_SWEEP_V:g} {VREF + UNIT_SWEEP_V:g} 1m",
-              "let current = i(vb)", "wrdata unit.txt current", ".endc", ".end"]
+              f"tran {span / 450:g} {span:g} 0 {span / 450:g}",
+              "let current = i(vb)", "let voltage = v(a)", "wrdata unit_low.txt voltage current",
+              f"alter @va[pwl] = [ 0 {VREF} {span:g} {VREF + UNIT_SWEEP_V:g} ]",
+              f"tran {span / 450:g} {span:g} 0 {span / 450:g}",
+              "let current = i(vb)", "let voltage = v(a)", "wrdata unit_high.txt voltage current",
+              ".endc", ".end"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -150,17 +160,23 @@ def unit_curve(folder, header, netlist, unit):
     deck = os.path.join(folder, f"unit_{unit}.sp")
     write_unit(deck, header, netlist, unit)
     simulate(deck, folder)
-    data = measure.read_columns(os.path.join(folder, "unit.txt"), 2)
-    return data[:, 0] - VREF, data[:, 1]
+    low = measure.read_columns(os.path.join(folder, "unit_low.txt"), 4)[::-1]
+    high = measure.read_columns(os.path.join(folder, "unit_high.txt"), 4)[1:]
+    data = np.vstack([low, high])
+    voltage, current = data[:, 1] - VREF, data[:, 3]
+    if np.any(np.diff(voltage) <= 0):
+        raise HoldError(f"the {unit} unit's ramp does not rise in voltage")
+    return voltage, current
 
 
 def stack_resistance(waves, stack, curve):
     """Resistance that a small DC current meets in a stack that carries the
-    tone: each unit's DC current averaged over its own swing, stepped by a
-    few millivolts either way. The step averages out the sweep's noise,
-    which is near 1e-17 A."""
+    tone: each unit's DC current averaged over its own swing, stepped by
+    20 mV either way. The curve's currents carry about 1e-17 A of rounding,
+    and the step and the average over the swing take it below a W 0.42
+    unit's 2e-16 S at 0 C."""
     voltage, current = curve
-    step = 0.005
+    step = 0.02
     total = 0.0
     for top, bottom in zip(stack, stack[1:]):
         swing = waves[top] - waves[bottom]

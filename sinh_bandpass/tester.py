@@ -70,11 +70,12 @@ class Channel:
     def read_released(self, expression):
         """An expression at the operating point with the gates released.
 
-        The reading switches the session to Sparse 1.3, which finds this
-        operating point where KLU misses it in some mismatch samples at 0 C,
-        and the session stays on it.
+        The reading switches the session to Sparse 1.3 at a gmin of 2e-13 S,
+        as the benches' f0 search does, where KLU and Sparse 1.3 at 1e-13 S
+        each miss this operating point in some mismatch samples at 0 C. The
+        session stays on those settings.
         """
-        self.session.command("option sparse")
+        self.session.command("option sparse gmin=2e-13")
         self.pin("settle", False)
         try:
             return self.session.value(expression)

@@ -40,9 +40,9 @@ def test_junction_units_at_zero_and_at_swing():
     saturation = 1e-16
     small = 2 * UT / saturation
     print(f"two junction units, {small:.3g} ohm each at zero bias")
-    # the 5 mV step of the secant reads tanh's slope 0.3% low
+    # the 20 mV step of the secant reads tanh's slope 5% low
     nodes, stack = waves([0.001, 0.001])
-    assert hold.stack_resistance(nodes, stack, tanh_curve(saturation)) == pytest.approx(2 * small, rel=1e-2)
+    assert hold.stack_resistance(nodes, stack, tanh_curve(saturation)) == pytest.approx(2 * small, rel=0.06)
 
     # a swing of 2UT on each unit: the mean of sech^2 over a sine is below one,
     # so the resistance rises, 1.5 times at this swing
@@ -66,7 +66,7 @@ def test_unequal_units_in_either_order():
 
 
 def test_swing_beyond_the_sweep_fails():
-    nodes, stack = waves([0.25])
+    nodes, stack = waves([0.19])
     with pytest.raises(hold.HoldError):
         hold.stack_resistance(nodes, stack, linear_curve(1e-14))
 
