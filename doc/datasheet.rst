@@ -64,9 +64,11 @@ Power-up and trim
 Hold settle high for at least 5 ms after the channel is enabled, after every
 change of fcode and after every change of a trim code. While settle is high
 every floating gate sits on its node, and the input switch holds C1's plate
-on vref, so a tone already present at vin stores no charge on the gates. A
-floating gate that is disturbed without a settle pulse returns through its
-pseudo-resistor stack in seconds to hours.
+on vref, so a tone already present at vin stores no charge on the gates. While
+settle is low every gate switch is held where its gate sits, so a tone
+feeds the gates no charge (section Gate hold). A floating gate that is
+disturbed without a settle pulse returns through its pseudo-resistor stack
+in seconds to hours.
 
 The production trim runs at 27 C with vin on vref and reads only pins, with
 settle high for every reading:
@@ -78,16 +80,16 @@ settle high for every reading:
 3. Set probe low and probe_ref high (out then carries vref), and read
    out - outref.
 4. Set probe_ref low and search gh_trim, from its top bit down, for the
-   reading of step 3. vref does not move with gh_trim, and vout and vref pass
-   the same follower, so the mismatch of the replica on outref stays out of
-   vout.
+   reading of step 3, then read the next code up too and keep the nearer of
+   the two. vref does not move with gh_trim, and vout and vref pass the same
+   follower, so the mismatch of the replica on outref stays out of vout, and
+   vout ends within half a step (about 0.3 mV) of vref.
 5. Write both codes and pulse settle.
 
 The production program is ``python3 -m sinh_bandpass.tester``, and every bench
 runs the same search before it measures. After the trim at 27 C the offset of
-vout stays within 5.8 mV over 0 C to 70 C (trim bench, 20 samples at each
-corner, extracted core). That run searched gh_trim for out = outref, before
-vref was read through out's follower.
+vout stays within {OFFSET_RANGE} mV over 0 C to 70 C (trim bench, 20 samples at
+each corner, extracted core).
 
 Centre frequency codes
 ----------------------
@@ -134,6 +136,25 @@ row runs with the extracted core only.
 
 .. include:: datasheet_tables.rst
 
+HD2 budget
+----------
+
+HD2 at 0.5 Vpp follows the distance between vout's mean and the null of the
+sinh element's second harmonic, which lies below its zero-current point
+because the pfet half's source slope is about 10% steeper than the nfet's.
+The pfet replica's 24 copies put that null near vref, the G_H trim puts vout
+within half a step of vref through one follower, and the gate hold keeps
+vout there under a sustained tone. The table below takes each term at each
+corner from the sign-off run with the extracted core: the null, the floor and
+the slope come from a fit of HD2 against vout's held offset over the 21 runs
+(nominal and 20 samples) of the levels bench, of the form
+sqrt(floor² + (slope (v - null))²). The samples' scatter about that fit holds
+the spread of the null itself, which the fit cannot separate from vout's. At
+ss_cold the held offset also carries about a millivolt of uncertainty from the
+solver (doc/failures.rst).
+
+.. include:: datasheet_budget.rst
+
 Rows that are not met
 ---------------------
 
@@ -144,11 +165,6 @@ compression reaches 10 dB and a 20 dB step down settles in five periods, so
 the row is out of reach for this technique. It stays printed with its best
 figure.
 
-HD2 at 0.5 Vpp (at most 2%) is met at ss_cold but reaches about 3% at tt and
-4% at ff_hot over the mismatch samples. The junctions of G_H's gate switches
-rectify the vout swing and move vout's mean off the sinh element's centre,
-and the centre's own offset adds to it.
-
 Input-referred noise meets its limit of 1.5 mVrms at every corner but misses
 the stretch goal of 0.7 mVrms at tt and ff_hot.
 
@@ -157,17 +173,24 @@ Layout
 
 .. image:: core_layout.png
 
-The drawn core (G_H and G_L with their attenuators, stacks and gate
-switches, the sinh element with its replicas, and C1, Cw and CL) is 407 um by
-303 um, 123,270 um² (LVS figure of ``signoff run signoff/core.toml``). All of
-its ports are on metal3 at its left edge. The trim DACs, the bias mirror, the
-buffer and the input switch are not part of the drawn core and stay
-schematic. Density and antenna rules were not run on the core.
+The drawn core (G_H and G_L with their attenuators, stacks, gate switches and
+hold networks, the sinh element with its replicas, and C1, Cw and CL) is
+407 um by 303 um, 123,270 um² (LVS figure of ``signoff run
+signoff/core.toml``). All of its ports are on metal3 at its left edge. The
+trim DACs, the bias mirror, the buffer and the input switch are not part of
+the drawn core and stay schematic. Density and antenna rules were not run on
+the core.
 
-Known limit
------------
+Gate hold
+---------
 
-Under a tone that lasts longer than a gate stack's time constant (about 2 s
-at ff_hot, minutes at tt) the gate switches pump charge onto the floating
-gates, and the offset of vout can grow by a few thermal voltages. A settle
-pulse removes it. No bench covers tones that long on the transistors.
+While settle is low, each floating gate's switch is held so that no current
+rectified from a tone reaches the gate. G_H's hold nodes follow a copy of
+their gate's divider and G_L's sit on vref. The shift of vout's mean that the
+holds leave under a sustained 0.5 Vpp tone is at most {HOLD_WORST} mV at any
+corner (hold bench, extracted core), and a tone held for 300 periods moves
+vout's mean by {SUSTAIN_DRIFT} over its last 100 periods (``make hold``).
+The junctions between the gates' p-wells and the deep nwells, and between the
+stacks' nwells and the substrate, are not in the kit's device models and are
+not counted. Their leakage is the same on both gates of each pair, so it
+reaches vout only through the difference of the two stacks' resistances.

@@ -1556,9 +1556,9 @@ proc draw_sinh_block {} {
     }
 
     # place the pfet sinh array
-    # Twenty-five identical eight-finger copies in two rows, XM13 in the middle
+    # Twenty-six identical eight-finger copies in two rows, XM13 in the middle
     # of the lower row. Sources are even strips, drains odd ones.
-    foreach y {63.15 89.7} row {b a} count {13 12} x0 {-0.9 2.55} {
+    foreach y {63.15 89.7} row {b a} count {13 13} x0 {-0.9 -0.9} {
         for {set k 0} {$k < $count} {incr k} {
             set x [expr {$x0 + 6.9 * $k}]
             set sinh [expr {$row eq "b" && $k == 6}]

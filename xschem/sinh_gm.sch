@@ -99,7 +99,7 @@ C {lab_pin.sym} 880 0 0 1 {name=l38 lab=vn}
 C {lab_pin.sym} 920 30 0 0 {name=l39 lab=vref}
 C {lab_pin.sym} 920 0 0 0 {name=l40 lab=vss}
 T {nfet replica, 15 sinh units} 960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M11 L=0.5 W=200 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M11 L=0.5 W=200 nf=1 mult=25
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 920 230 0 0 {name=l41 lab=vp}
 C {lab_pin.sym} 880 200 0 1 {name=l42 lab=vp}
 C {lab_pin.sym} 920 170 0 0 {name=l43 lab=vref}
 C {lab_pin.sym} 920 200 0 0 {name=l44 lab=vref}
-T {pfet replica, 24 sinh units, shares the nwell on vref} 960 180 0 0 0.2 0.2 {}
+T {pfet replica, 25 sinh units, shares the nwell on vref} 960 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M12 L=8 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -126,4 +126,4 @@ C {lab_pin.sym} 1180 200 0 1 {name=l50 lab=vp}
 C {lab_pin.sym} 1220 170 0 0 {name=l51 lab=vout}
 C {lab_pin.sym} 1220 200 0 0 {name=l52 lab=vref}
 T {sinh pfet, W/L 400 at L 0.5: at this density its source slope follows the nfet's from 0 C to 70 C} 1260 180 0 0 0.2 0.2 {}
-T {2 nA in each replica; at 15:24 the pfet half carries 0.63 of the nfet half, which sets the zero-current point about 6 mV above vref, so that the null of HD2 at 0.5 Vpp, which the halves' unequal source slopes move below the zero-current point, sits near vref} -400 300 0 0 0.25 0.25 {}
+T {2 nA in each replica; at 15:25 the pfet half carries 0.60 of the nfet half, which sets the zero-current point about 7 mV above vref, so that the null of HD2 at 0.5 Vpp, which the halves' unequal source slopes move below the zero-current point, sits near vref} -400 300 0 0 0.25 0.25 {}

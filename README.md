@@ -15,19 +15,44 @@ sinh_bandpass is one channel of a hearing-aid filter bank on SKY130 (sky130A). I
    gh_trim[4:0] ──► trim_dac into ota_gh's mirror    gl_trim[4:0] ──► trim_dac into ota_gl's mirror
 ```
 
-G_L sees vx through 5 of 505 unit capacitors and vout through 1 of 505, so the gain at f0 ahead of the sinh element is about 5 (k = 5). Every floating gate has a pseudo-resistor stack to the node its coupling capacitor sees, so each attenuator passes DC with unity gain, and a pair of back-to-back switches across every stack resets the gates while settle is high.
+G_L sees vx through 5 of 505 unit capacitors and vout through 1 of 505, so the gain at f0 ahead of the sinh element is about 5 (k = 5). Every floating gate has a pseudo-resistor stack to the node its coupling capacitor sees, so each attenuator passes DC with unity gain, and a gate switch across every stack resets the gates while settle is high. While settle is low each switch is held so that no rectified current reaches a gate (section Gate hold).
 
-The sinh element's nfet (W 20 L 8, body on vss) and pfet (W 200 L 0.5, body on vref) take their gate voltages from 15 and 22 copies of themselves whose sources sit on vref, each fed with 2 nA. At W/L 400 the pfet's source slope follows the nfet's from 0 C to 70 C, and the 15:22 replicas set the balance of the two halves.
+The sinh element's nfet (W 20 L 8, body on vss) and pfet (W 200 L 0.5, body on vref) take their gate voltages from 15 and 25 copies of themselves whose sources sit on vref, each fed with 2 nA. At W/L 400 the pfet's source slope follows the nfet's from 0 C to 70 C. Its slope stays about 10% steeper, so the second harmonic of the two halves cancels below their zero-current point, and the 15:25 replicas put the zero-current point about 7 mV above vref, which brings that null of HD2 at 0.5 Vpp to within about 0.3 mV of vref at every corner (the HD2 budget in doc/datasheet.rst).
 
-The sinh block bench shows the two halves at each corner: each half's source slope in units of 1/UT, taken from 60 mV to 140 mV on its side of vref, and the gap between the two halves' currents at ±100 mV, each divided by IbN sinh(100 mV/UT). The first cut's gaps were -0.018, -0.127 and +0.104. Figures from `signoff sim signoff/sinh_bandpass.toml sinh_gm --corner tt,ss_cold,ff_hot --schematic` on 2026-12-23.
+The sinh block bench shows the two halves at each corner: each half's source slope in units of 1/UT, taken from 60 mV to 140 mV on its side of vref, and the gap between the two halves' currents at ±100 mV, each divided by IbN sinh(100 mV/UT). Figures from `signoff sim signoff/sinh_bandpass.toml sinh_gm --corner tt,ss_cold,ff_hot --schematic` on 2026-12-23:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | nfet half's source slope, 1/UT | 0.879 | 0.866 | 0.892 |
-| pfet half's source slope, 1/UT | 0.980 | 0.945 | 1.010 |
-| ratio asymmetry at ±100 mV | +0.031 | +0.028 | -0.039 |
-| zero-current point above vref | 4.7 mV | 4.2 mV | 6.6 mV |
-| IbN | 0.219 nA | 0.191 nA | 0.257 nA |
+| pfet half's source slope, 1/UT | 0.982 | 0.948 | 1.012 |
+| ratio asymmetry at ±100 mV | -0.040 | -0.037 | -0.121 |
+| zero-current point above vref | 5.9 mV | 5.3 mV | 8.0 mV |
+| IbN | 0.210 nA | 0.183 nA | 0.246 nA |
+
+## Gate hold
+
+A floating gate's reset switch must not feed it charge while settle is low, or the gate walks off for as long as a tone lasts. Each gate's switch (gate_switch) is three nfets of W 0.42 L 0.5 in series, all on settle: MA from the gate to a hold node with its body on the gate, MC from the hold node to a middle node with its body on the hold node, and MB from the middle node to the input node with its body on the input node, each body in its own p-well in a deep nwell. The middle node still charges to the peak of the input's swing through MB, but what it leaks goes into the hold node, and the only junction on the gate, MA's, faces the hold node. While settle is low the hold node sits where the gate sits:
+
+| gate | hold node | why |
+|---|---|---|
+| G_H, both | a copy of the gate's divider (1 unit of 55 fF from the gate's input node, 10 to vss) tied to vref by a short pseudo-resistor (two pfets W 0.42 L 0.15) | G_H's vout gate swings about 10 mV under a 0.5 Vpp tone, and its offset reaches vout one for one, so the hold node follows the swing and sits on vref in DC |
+| G_L, both | vref, through a pfet (W 0.42 L 0.5) on settle | G_L's gates swing less than 3 mV, and their offsets move vx, which reaches vout only through G_H's output conductance (about 1e-4 of it) |
+
+MA's junction conducts about as much as a stack, so what is left across it still moves the gate. G_H's stacks are therefore two units of W 8 (pseudo_res_wide) instead of three of W 0.42, twelve times the conductance, which brings the junction to stack ratio down from about 7 to between 0.6 and 1.2 while G_H's attenuator corner stays under 10 Hz at ff_hot. Both G_H gates carry the same switch and the same hold network, so the charge that their switches inject at the release matches and G_H's loop sees none of it.
+
+The hold bench (`python3 -m sinh_bandpass.hold`) gives the sustained-tone figure, a row of the project's own (hold_shift_mv, at most 1 mV). It runs the channel from the held state with a 0.5 Vpp tone at f0 and records every gate, hold node and stack node. For each gate it replays the gate's and the hold node's waveforms across MA alone, a million times slower and with gmin at 1e-21 S, so that only MA's junction current is left, with the gate's DC offset from its hold node taken as the node's trimmed offset. The stack's resistance is each unit's DC curve averaged over the swing that the unit carries under the tone. Each gate's residual current times its stack's resistance lifts the gate, G_H's loop turns that into vout one for one, and G_L's lift reaches vout through G_H, by the ratio that one gl_trim step shows. Figures from the sign-off run (extracted core):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+{HOLD_TABLE}
+
+The long form is the sustain bench (`make hold`, outside CI): 0.5 Vpp at f0 from the release of a settle pulse, held for 300 periods, with vout's and vx's means and HD2 over windows of 10 periods in build/hold/sustain.csv and sustain.png. It runs with gmin at 1e-15 S at ff_hot, where the stacks conduct more than that, and at the benches' 1e-13 S at tt and ss_cold, where a lower gmin leaves the stacks' inner nodes undefined (doc/failures.rst). Figures from `make hold` on 2026-12-23 (extracted core):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+{SUSTAIN_TABLE}
+
+{SUSTAIN_TEXT}
 
 ## Results
 
@@ -125,11 +150,11 @@ Below 5 mVpp the channel is linear within 0.02 dB.
 
 ## Layout
 
-The core (G_H and G_L with their attenuators, stacks and gate switches, the sinh element with its replicas, and C1, Cw and CL) is drawn by one Magic script, layout/core.tcl, from the kit's device generators. Its area is 123,270 um² (407 um by 303 um, the LVS figure core.area_um2 of `signoff run signoff/core.toml`).
+The core (G_H and G_L with their attenuators, stacks, gate switches and hold networks, the sinh element with its replicas, and C1, Cw and CL) is drawn by one Magic script, layout/core.tcl, from the kit's device generators. Its area is 123,270 um² (407 um by 303 um, the LVS figure core.area_um2 of `signoff run signoff/core.toml`); the hold devices went into space that the floorplan had left empty.
 
 ![core layout](doc/core_layout.png)
 
-G_L stands on the left, with its two attenuators of 505 units of 2.24 um MIM above its transistors and each coupling group in the middle of its ground units. G_H and the sinh element stand to its right, and the array of 55 fF units for C1, Cw and CL, with a ring of dummies, sits above them. Each input pair is an ABBA quad on two rows with a dummy at each end, the sinh devices sit inside their replica arrays in one orientation, every stack node has its own nwell, and every switch body has its own p-well in a deep nwell. A routing channel along the bottom joins the parts on metal2 and metal3 and brings every port to the core's left edge on metal3. The picture is generated by `make picture`.
+G_L stands on the left, with its two attenuators of 505 units of 2.24 um MIM above its transistors and each coupling group in the middle of its ground units. G_H and the sinh element stand to its right, and the array of 55 fF units for C1, Cw and CL, with a ring of dummies, sits above them. G_H's two attenuators of 12 units sit beside its input quad with each coupling unit surrounded by ground units, and the two 11-unit copies for its hold nodes stand side by side above its pfet row. Each input pair is an ABBA quad on two rows with a dummy at each end, the sinh devices sit inside their replica arrays in one orientation (24 pfet copies and the sinh pfet on two rows), every stack node has its own nwell, and every switch body has its own p-well in a deep nwell. A routing channel along the bottom joins the parts on metal2 and metal3 and brings every port to the core's left edge on metal3. The picture is generated by `make picture`.
 
 The trim DACs, the bias mirror, the buffer and the input switch stay schematic. The channel configuration simulates the extracted core (capacitance only) in place of core.spice, so every channel row in the extracted columns of Results runs with the layout.
 
@@ -146,7 +171,7 @@ On 2026-12-23 the core ended in SIGNOFF PASS, with the fault caught, and the cha
 
 You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice, Magic and signoff on the path, and Python 3 with the packages in requirements.txt (numpy, scipy, pytest, matplotlib). `.ci/run` installs the Python packages into `.venv` and runs everything below.
 
-The main job is the levels bench at the typical corner, which trims the channel and measures compression and distortion at f0 (add `SAMPLES=20` for the mismatch samples of the HD2 row):
+The main job is the levels bench at the typical corner, which trims the channel and measures compression and distortion at f0 from the held state (add `SAMPLES=20` for the mismatch samples of the HD2 row):
 
     make sim BENCH=levels CORNER=tt
 
@@ -154,7 +179,7 @@ The tests of the measurement code and the trim program run with:
 
     make test
 
-`make netlists` builds the leaf netlists from the xschem schematics into build/xschem, `make layout` draws the core into build/layout/core.gds, `make model` compiles the behavioural model with OpenVAF, `make extract` runs the layout match in seconds, and `make signoff` runs the whole sign-off. `make picture` renders the layout picture with KLayout's Python module (`$PYTHON_EXE`), and `make crossings` runs the crossing cases of doc/crossings.rst, outside CI. Outside CI too, `make fit` runs the model bench at the three corners, `make sweep` and `make burst` run the long records on the model, `make response` runs the response at every fcode, and `make datasheet` makes the datasheet's plots and tables (doc/plots.py) from those runs and from the last sign-off and schematic runs.
+`make netlists` builds the leaf netlists from the xschem schematics into build/xschem, `make layout` draws the core into build/layout/core.gds, `make model` compiles the behavioural model with OpenVAF, `make extract` runs the layout match in seconds, and `make signoff` runs the whole sign-off. `make picture` renders the layout picture with KLayout's Python module (`$PYTHON_EXE`), and `make crossings` runs the crossing cases of doc/crossings.rst, outside CI. Outside CI too, `make fit` runs the model bench at the three corners, `make sweep` and `make burst` run the long records on the model, `make response` runs the response at every fcode, `make hold` records the sustained tone on transistors, and `make datasheet` makes the datasheet's plots and tables (doc/plots.py) from those runs and from the last sign-off and schematic runs.
 
 ## Pins
 
@@ -177,24 +202,28 @@ The channel has no logic. Its codes, probe, probe_ref and settle are static leve
 
 Hold settle high for at least 5 ms after the channel is enabled, after every change of fcode and after every change of a trim code. At fcode 1, G_H slews vx from a rail to vref with a quarter of its tail (about 1.6 ms by hand estimate), and the powerup bench checks the 5 ms pulse with vx starting on either rail. While settle is high the floating gates sit on their nodes, and the input switch holds C1 on vref so that a tone at vin stores no charge on them.
 
-The production trim (`python3 -m sinh_bandpass.tester`) runs at 27 C with vin at vref and reads only pins, with settle high for every reading. At DC vx sits one G_L offset away from vout, so gl_trim nulls vx against vout: the tester reads out once with probe low (vout, which gl_trim does not move) and then, with probe high, searches gl_trim for the same reading (vx), so the follower's own offset drops out. The G_H search works the same way against vref. The tester reads out once with probe_ref high (vref through out's follower, which gh_trim does not move) and then, with probe and probe_ref low, searches gh_trim for the same reading (vout). The mismatch between out's follower and the replica on outref therefore stays out of vout. The tester writes both codes and reports the untrimmed offset (out - outref at code 16) and the residual (vout's reading less vref's, both through out's follower). Every bench runs the same search in its own deck (benches/trim.ctl) before it measures.
+The production trim (`python3 -m sinh_bandpass.tester`) runs at 27 C with vin at vref and reads only pins, with settle high for every reading. At DC vx sits one G_L offset away from vout, so gl_trim nulls vx against vout: the tester reads out once with probe low (vout, which gl_trim does not move) and then, with probe high, searches gl_trim for the same reading (vx), so the follower's own offset drops out. The G_H search works the same way against vref. The tester reads out once with probe_ref high (vref through out's follower, which gh_trim does not move) and then, with probe and probe_ref low, searches gh_trim for the same reading (vout), and of the last code below it and the next code up it keeps the one nearer, so vout ends within half a step (about 0.3 mV) of vref. The mismatch between out's follower and the replica on outref therefore stays out of vout. The tester writes both codes and reports the untrimmed offset (out - outref at code 16) and the residual (vout's reading less vref's, both through out's follower). Every bench runs the same search in its own deck (benches/trim.ctl) before it measures.
 
-The trim bench then reads vout - vref at the run's temperature twice: at the operating point with settle low, which is where the gates drift to through their stacks, and averaged 4 ms after a 5 ms settle pulse. The offset figure is the worse of the two. It also prints the mismatch of the two followers (follower_mismatch_mv, out - outref with probe_ref high), the released reading through out's follower (released_follower_mv, out after the pulse less vref's reading through it), and how many steps each code keeps from its rails (trim_code_margin, at least 2).
+The trim bench then reads vout - vref at the run's temperature twice: at the operating point with settle low, which is where the gates settle on their stacks and holds (the held state), and averaged 4 ms after a 5 ms settle pulse. The offset figure is the worse of the two. It also prints the mismatch of the two followers (follower_mismatch_mv, out - outref with probe_ref high), the released reading through out's follower (released_follower_mv, out after the pulse less vref's reading through it), and how many steps each code keeps from its rails (trim_code_margin, at least 2).
 
 ## Simulation settings
 
-Every bench runs with `gmin=1e-13`, Gear integration and a truncation error tolerance of 1 (`trtol=1`, ngspice's default is 7), and every transient bench starts from an operating point with settle high and gives the 5 ms settle pulse before it measures. ngspice finds no DC operating point for the channel with the gate switches open at a smaller gmin, because a floating gate then has less than 1e-14 S to any other node. Every junction on a floating gate sits between stack nodes, so gmin shunts the stacks (about 1e13 ohm per junction) but pulls no gate towards a rail. The attenuators' poles stay below 1 Hz. On G_L's vout input, which couples through 1 of 505 units, the stack's path lifts the gain by 3 dB over its band value at 21 Hz at ff_hot (ota_gl block bench, schematic, doc/crossings.rst), below the band's 100 Hz edge. Because gmin also puts about 1e13 ohm across every stack junction, the powerup bench's run without a settle pulse shows a faster recovery than the real stacks, whose resistance reaches 1e14 to 1e15 ohm at tt and ss. The tighter truncation error tolerance makes the integrator step into the settle release in shorter steps; with the default one, one ss_cold mismatch sample of the levels bench stopped there (doc/failures.rst). `noopiter` starts each operating point with gmin stepping, because the direct Newton iteration failed at every operating point of the trim and levels logs that were read; on three operating points of the trim deck at tt it gave the same vout within 1 nV in 16% less time. `klu` selects ngspice's KLU sparse solver in place of Sparse 1.3; on the levels deck at tt it ran 12% faster and moved vout's mean over the last 10 periods by 6 uV.
+Every bench runs with `gmin=1e-13`, Gear integration and a truncation error tolerance of 1 (`trtol=1`, ngspice's default is 7). ngspice finds no DC operating point for the channel with the gate switches open at a smaller gmin at tt and ss_cold, because the gates, hold nodes and stacks then have less than 1e-14 S to the rest of the circuit. Every junction on a floating gate sits between stack or hold nodes, so gmin shunts the stacks (about 1e13 ohm per junction) but pulls no gate towards a rail. It also adds to MA's junction, so the held state of the benches sits a little further towards the hold node than silicon's. Because gmin shunts every stack, the powerup bench's run without a settle pulse shows a faster recovery than the real stacks, whose resistance reaches 1e14 to 1e15 ohm at tt and ss; the hold bench therefore takes its junctions and stacks from the kit's models with no gmin to speak of (section Gate hold).
+
+The levels bench and the hold bench run their tones from the held state: the operating point with settle low, where the gates sit on their stacks and holds. The release bench, the step bench and the powerup bench start from the operating point with settle high and give the 5 ms settle pulse. The operating points with settle low (the f0 search, the held-state tones and the trim program's settled reading) run on Sparse 1.3 at a gmin of 2e-13 S, because at 1e-13 S KLU missed one of them in one ss_cold mismatch sample and Sparse 1.3 in four others; everything else runs on KLU. At ss_cold the held state carries about a millivolt of uncertainty between the two solvers (doc/failures.rst).
+
+The tighter truncation error tolerance makes the integrator step into the settle release in shorter steps; with the default one, one ss_cold mismatch sample of the levels bench stopped there (doc/failures.rst). `noopiter` starts each operating point with gmin stepping, because the direct Newton iteration failed at every operating point of the trim and levels logs that were read; on three operating points of the trim deck at tt it gave the same vout within 1 nV in 16% less time. `klu` selects ngspice's KLU sparse solver in place of Sparse 1.3; on the levels deck at tt it ran 12% faster and moved vout's mean over the last 10 periods by 6 uV.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells: pseudo_res, ota_gh, ota_gl, sinh_gm, trim_dac, bias_mirror, buffer, input_switch |
+| xschem | leaf cells: pseudo_res, pseudo_res_wide, gate_switch, ota_gh, ota_gl, sinh_gm, trim_dac, bias_mirror, buffer, input_switch |
 | spice | core.spice (the drawn core's schematic), sinh_bandpass.spice |
 | layout | core.tcl, the Magic script that draws the core; picture.py, which renders doc/core_layout.png |
 | benches | ngspice decks of the channel benches and of each block, their post scripts, the trim search |
 | model | sinh_bandpass.va, the behavioural model in Verilog-A |
-| sinh_bandpass | Python measurement code, the trim program, the model bench (model.py) and the long records (records.py) |
+| sinh_bandpass | Python measurement code, the trim program, the model bench (model.py), the hold bench (hold.py), the sustained-tone record (sustain.py) and the long records on the model (records.py) |
 | tests | pytest cases, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | the two sign-off configurations (core.toml, sinh_bandpass.toml), the locked limits and the pending list |
 | crossings | the configuration of the crossing runs, outside CI |
