@@ -32,11 +32,11 @@ set stop = "$&large_stop"
 
 * tones from the held state
 * Settle stays low and each transient starts from the operating point with
-* the gates on their stacks and hold switches, where the channel lives, on
-* Sparse 1.3 at 2e-13 S as in the f0 search. The tone starts at zero phase,
-* so no step reaches C1.
+* the gates on their stacks and hold switches, where the channel lives, at
+* 2e-13 S as in the f0 search. The tone starts at zero phase, so no step
+* reaches C1.
 alter vsettle dc=0
-option sparse gmin=2e-13
+option klu gmin=2e-13
 alter vamplitude dc=0.0025
 tran $small_step $small_stop 0 $small_step
 let output = v(out) - v(outref)

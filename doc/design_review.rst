@@ -243,9 +243,9 @@ a review of the plan for the gate hold.
        the halves' asymmetry was tuned to cancel it, which left no room for
        the centre's mismatch, the trim's step or the hold's residue.
      - Row with no budget
-     - The pfet replica has 24 copies, which puts the null of HD2 at 0.5 Vpp
-       within about 0.3 mV of vref at every corner. The datasheet gives the
-       budget term by term.
+     - The pfet replica has 25 copies, which puts the null of HD2 at 0.5 Vpp
+       within about a millivolt of vref at every corner. The datasheet gives
+       the budget term by term.
      - hd2_pct, the budget in the datasheet
    * - F11
      - The layout script is 1643 lines with repeated runs and hand-typed

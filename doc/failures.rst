@@ -154,8 +154,9 @@ best figure on the kept design, now 11.4% at ff_hot with the extracted core
 HD2 at 0.5 Vpp over the corners
 -------------------------------
 
-HD2 at 0.5 Vpp (at most 2%) is missed at tt and ff_hot and stays pending.
-The first cut balanced the two sinh halves at tt alone: with no mismatch
+HD2 at 0.5 Vpp (at most 2%) was missed at tt and ff_hot through three
+attempts; the fourth, the gate hold with the held-state reading, meets it at
+every corner. The first cut balanced the two sinh halves at tt alone: with no mismatch
 HD2 was 0.51% at tt, 3.26% at ss_cold and 1.90% at ff_hot (levels bench,
 schematic). The sinh block bench showed why. The pfet half's source slope,
 with its body held on vref, rises from 0.68/UT at 0 C to 0.86/UT at 70 C,
@@ -186,12 +187,19 @@ run on transistors:
      - 0.53%, 2.30% worst of 20 samples
      - 1.00%, 10 of 20 samples stopped
      - 0.46%, 2.68% worst of 20 samples
-   * - 3 (kept)
+   * - 3
      - attempt 2 without the hold switch, pfet replicas swept from 19 to 30
        copies, 22 kept
      - 1.98% schematic, 2.39% extracted
      - 0.66% schematic, 0.88% extracted
      - 2.26% schematic, 3.00% extracted
+   * - 4 (kept)
+     - the gate hold (section Gate switches pumped charge below), the G_H
+       trim through one follower with the nearer code, HD2 read in the held
+       state, pfet replicas of 25 copies
+     - {HD2_TT}
+     - {HD2_SS}
+     - {HD2_FF}
 
 Attempt 1 balanced the static curves at every corner (ratio asymmetry at
 100 mV within 0.014), but 0.27 nA leaves vn and vp so weakly driven that the
@@ -213,6 +221,16 @@ centre after the release (+1.8 mV at tt, +0.3 mV at ss_cold and -7.2 mV at
 ff_hot with the extracted core, levels bench) decides the result. Runs: the
 levels bench at each corner, schematic for attempts 1 and 2, schematic and
 extracted core for attempt 3.
+
+Attempt 4 removes the pumping and reads HD2 where the channel lives. In the
+held state HD2 follows vout's distance from a null that lies below the sinh
+element's zero-current point, because the pfet half's slope is steeper. With
+22 pfet copies that null sat near -1.7 mV, with 24 copies within 0.3 mV of
+vref on the schematic, and the extracted core then gave 1.96%, 1.74% and
+1.90% worst of 20 samples, because its held offsets lie about 0.7 mV higher.
+With 25 copies the null moved up by about 0.8 mV and the worst samples fell
+to the figures in the table (levels bench, 20 samples at every corner,
+extracted core for the last two steps).
 
 Gate switches pumped charge under a sustained tone
 --------------------------------------------------
@@ -271,8 +289,12 @@ KLU missed the operating point with the gates released
 With the hold switches, sample 13 of the 20 ss_cold samples of the levels
 bench failed in the f0 search: KLU found no operating point with settle low,
 and the transient fallback stopped with a time step too small. Sparse 1.3
-found it, as did KLU at a gmin of 1e-12 S. The f0 search and the held-state
-tones now run on Sparse 1.3, and all 20 samples at every corner pass.
+found it, as did KLU at a gmin of 1e-12 S. Sparse 1.3 then missed the
+operating point of the f0 search in four ss_cold samples with the extracted
+core, where KLU found it. At 2e-13 S both solvers found both failing cases,
+so every operating point with settle low now runs at 2e-13 S: the f0 search
+and the trim program's settled reading on Sparse 1.3, the held-state tones
+on KLU, which runs them 30% faster.
 
 The held state depends on the solver at 0 C
 -------------------------------------------

@@ -97,9 +97,9 @@ def write_channel(path, root, header, netlist, columns):
         "echo \"gl_vout = $&gl_vout\"",
         "echo \"gl_vx = $&gl_vx\"",
         "alter vgl0 dc=$gl_bit",
-        # tone from the held state, with the solver and gmin of the levels bench
+        # tone from the held state, with the gmin of the levels bench
         "alter vsettle dc=0",
-        "option sparse gmin=2e-13",
+        "option klu gmin=2e-13",
         "tran $tone_step $tone_stop 0 $tone_step",
         "set wr_singlescale",
         f"wrdata waves.txt {' '.join(columns)}",

@@ -70,10 +70,10 @@ class Channel:
     def read_released(self, expression):
         """An expression at the operating point with the gates released.
 
-        The reading switches the session to Sparse 1.3 at a gmin of 2e-13 S,
-        as the benches' f0 search does, where KLU and Sparse 1.3 at 1e-13 S
-        each miss this operating point in some mismatch samples at 0 C. The
-        session stays on those settings.
+        The reading runs on Sparse 1.3 at a gmin of 2e-13 S, as the
+        benches' f0 search does, where KLU and Sparse 1.3 at 1e-13 S each miss
+        this operating point in some mismatch samples at 0 C. The benches'
+        settings come back after it.
         """
         self.session.command("option sparse gmin=2e-13")
         self.pin("settle", False)
@@ -81,6 +81,7 @@ class Channel:
             return self.session.value(expression)
         finally:
             self.pin("settle", True)
+            self.session.command("option klu gmin=1e-13")
 
     def node(self, expression):
         return self.session.value(expression)

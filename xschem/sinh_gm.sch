@@ -126,4 +126,4 @@ C {lab_pin.sym} 1180 200 0 1 {name=l50 lab=vp}
 C {lab_pin.sym} 1220 170 0 0 {name=l51 lab=vout}
 C {lab_pin.sym} 1220 200 0 0 {name=l52 lab=vref}
 T {sinh pfet, W/L 400 at L 0.5: at this density its source slope follows the nfet's from 0 C to 70 C} 1260 180 0 0 0.2 0.2 {}
-T {2 nA in each replica; at 15:25 the pfet half carries 0.60 of the nfet half, which sets the zero-current point about 7 mV above vref, so that the null of HD2 at 0.5 Vpp, which the halves' unequal source slopes move below the zero-current point, sits near vref} -400 300 0 0 0.25 0.25 {}
+T {2 nA in each replica; at 15:25 the pfet half carries 0.60 of the nfet half, which sets the zero-current point 6 to 9 mV above vref, so that the null of HD2 at 0.5 Vpp, which the halves' unequal source slopes move below the zero-current point, sits near vref} -400 300 0 0 0.25 0.25 {}

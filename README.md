@@ -17,17 +17,17 @@ sinh_bandpass is one channel of a hearing-aid filter bank on SKY130 (sky130A). I
 
 G_L sees vx through 5 of 505 unit capacitors and vout through 1 of 505, so the gain at f0 ahead of the sinh element is about 5 (k = 5). Every floating gate has a pseudo-resistor stack to the node its coupling capacitor sees, so each attenuator passes DC with unity gain, and a gate switch across every stack resets the gates while settle is high. While settle is low each switch is held so that no rectified current reaches a gate (section Gate hold).
 
-The sinh element's nfet (W 20 L 8, body on vss) and pfet (W 200 L 0.5, body on vref) take their gate voltages from 15 and 25 copies of themselves whose sources sit on vref, each fed with 2 nA. At W/L 400 the pfet's source slope follows the nfet's from 0 C to 70 C. Its slope stays about 10% steeper, so the second harmonic of the two halves cancels below their zero-current point, and the 15:25 replicas put the zero-current point about 7 mV above vref, which brings that null of HD2 at 0.5 Vpp to within about 0.3 mV of vref at every corner (the HD2 budget in doc/datasheet.rst).
+The sinh element's nfet (W 20 L 8, body on vss) and pfet (W 200 L 0.5, body on vref) take their gate voltages from 15 and 25 copies of themselves whose sources sit on vref, each fed with 2 nA. At W/L 400 the pfet's source slope follows the nfet's from 0 C to 70 C. Its slope stays about 10% steeper, so the second harmonic of the two halves cancels below their zero-current point, and the 15:25 replicas put the zero-current point 6 to 9 mV above vref, which brings that null of HD2 at 0.5 Vpp to within about a millivolt of vref at every corner (the HD2 budget in doc/datasheet.rst).
 
 The sinh block bench shows the two halves at each corner: each half's source slope in units of 1/UT, taken from 60 mV to 140 mV on its side of vref, and the gap between the two halves' currents at ±100 mV, each divided by IbN sinh(100 mV/UT). Figures from `signoff sim signoff/sinh_bandpass.toml sinh_gm --corner tt,ss_cold,ff_hot --schematic` on 2026-12-23:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | nfet half's source slope, 1/UT | 0.879 | 0.866 | 0.892 |
-| pfet half's source slope, 1/UT | 0.982 | 0.948 | 1.012 |
-| ratio asymmetry at ±100 mV | -0.040 | -0.037 | -0.121 |
-| zero-current point above vref | 5.9 mV | 5.3 mV | 8.0 mV |
-| IbN | 0.210 nA | 0.183 nA | 0.246 nA |
+| pfet half's source slope, 1/UT | 0.983 | 0.949 | 1.013 |
+| ratio asymmetry at ±100 mV | -0.073 | -0.067 | -0.160 |
+| zero-current point above vref | 6.4 mV | 5.8 mV | 8.6 mV |
+| IbN | 0.206 nA | 0.180 nA | 0.241 nA |
 
 ## Gate hold
 
@@ -210,7 +210,7 @@ The trim bench then reads vout - vref at the run's temperature twice: at the ope
 
 Every bench runs with `gmin=1e-13`, Gear integration and a truncation error tolerance of 1 (`trtol=1`, ngspice's default is 7). ngspice finds no DC operating point for the channel with the gate switches open at a smaller gmin at tt and ss_cold, because the gates, hold nodes and stacks then have less than 1e-14 S to the rest of the circuit. Every junction on a floating gate sits between stack or hold nodes, so gmin shunts the stacks (about 1e13 ohm per junction) but pulls no gate towards a rail. It also adds to MA's junction, so the held state of the benches sits a little further towards the hold node than silicon's. Because gmin shunts every stack, the powerup bench's run without a settle pulse shows a faster recovery than the real stacks, whose resistance reaches 1e14 to 1e15 ohm at tt and ss; the hold bench therefore takes its junctions and stacks from the kit's models with no gmin to speak of (section Gate hold).
 
-The levels bench and the hold bench run their tones from the held state: the operating point with settle low, where the gates sit on their stacks and holds. The release bench, the step bench and the powerup bench start from the operating point with settle high and give the 5 ms settle pulse. The operating points with settle low (the f0 search, the held-state tones and the trim program's settled reading) run on Sparse 1.3 at a gmin of 2e-13 S, because at 1e-13 S KLU missed one of them in one ss_cold mismatch sample and Sparse 1.3 in four others; everything else runs on KLU. At ss_cold the held state carries about a millivolt of uncertainty between the two solvers (doc/failures.rst).
+The levels bench and the hold bench run their tones from the held state: the operating point with settle low, where the gates sit on their stacks and holds. The release bench, the step bench and the powerup bench start from the operating point with settle high and give the 5 ms settle pulse. The operating points with settle low (the f0 search, the held-state tones and the trim program's settled reading) run at a gmin of 2e-13 S, because at 1e-13 S KLU missed one of them in one ss_cold mismatch sample and Sparse 1.3 in four others, while both found all of them at 2e-13 S. The f0 search and the trim program's settled reading use Sparse 1.3 there and the tones KLU, which ran the levels deck at tt in 59 s against 84 s and moved vout's held mean by 0.11 mV and HD2 by 0.07 points. At ss_cold the held state carries about a millivolt of uncertainty between the two solvers (doc/failures.rst).
 
 The tighter truncation error tolerance makes the integrator step into the settle release in shorter steps; with the default one, one ss_cold mismatch sample of the levels bench stopped there (doc/failures.rst). `noopiter` starts each operating point with gmin stepping, because the direct Newton iteration failed at every operating point of the trim and levels logs that were read; on three operating points of the trim deck at tt it gave the same vout within 1 nV in 16% less time. `klu` selects ngspice's KLU sparse solver in place of Sparse 1.3; on the levels deck at tt it ran 12% faster and moved vout's mean over the last 10 periods by 6 uV.
 
