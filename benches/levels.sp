@@ -36,7 +36,7 @@ set stop = "$&large_stop"
 * 2e-13 S as in the f0 search. The tone starts at zero phase, so no step
 * reaches C1.
 alter vsettle dc=0
-option klu gmin=2e-13
+option sparse gmin=2e-13
 alter vamplitude dc=0.0025
 tran $small_step $small_stop 0 $small_step
 let output = v(out) - v(outref)

@@ -292,9 +292,9 @@ and the transient fallback stopped with a time step too small. Sparse 1.3
 found it, as did KLU at a gmin of 1e-12 S. Sparse 1.3 then missed the
 operating point of the f0 search in four ss_cold samples with the extracted
 core, where KLU found it. At 2e-13 S both solvers found both failing cases,
-so every operating point with settle low now runs at 2e-13 S: the f0 search
-and the trim program's settled reading on Sparse 1.3, the held-state tones
-on KLU, which runs them 30% faster.
+so every operating point with settle low now runs at 2e-13 S on Sparse 1.3.
+KLU at 2e-13 S ran the held-state tones 30% faster but missed the held state
+of ss_cold sample 17 with the extracted core, so it is not used there.
 
 The held state depends on the solver at 0 C
 -------------------------------------------
@@ -306,8 +306,9 @@ has 1e-13 S or less to the rest there, so the Newton iteration stops within
 its tolerance at a point the solver's rounding decides. A 300-period
 transient at 27 C that KLU ran with ngspice's default tolerance left vx flat,
 while Sparse 1.3, and KLU at a relative tolerance of 1e-5, both showed vx
-rising by 20 mV in 250 ms; the benches therefore use Sparse 1.3 for the held
-state. The held-state figures at ss_cold carry this uncertainty of about a
+rising by 20 mV in 250 ms (gmin 1e-15 S, next entry); the sustained-tone
+record therefore runs on Sparse 1.3. Over the 40 periods of the levels bench
+the two solvers differ by 0.11 mV in vout's held mean at tt. The held-state figures at ss_cold carry this uncertainty of about a
 millivolt, which is written down beside the HD2 budget in the datasheet.
 
 Stacks' inner nodes below the benches' gmin

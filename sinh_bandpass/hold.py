@@ -99,7 +99,7 @@ def write_channel(path, root, header, netlist, columns):
         "alter vgl0 dc=$gl_bit",
         # tone from the held state, with the gmin of the levels bench
         "alter vsettle dc=0",
-        "option klu gmin=2e-13",
+        "option sparse gmin=2e-13",
         "tran $tone_step $tone_stop 0 $tone_step",
         "set wr_singlescale",
         f"wrdata waves.txt {' '.join(columns)}",

@@ -58,42 +58,20 @@ The long form is the sustain bench (`make hold`, outside CI): 0.5 Vpp at f0 from
 
 Every figure is taken after the trim at 27 C, at the three sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss devices, high resistors and capacitors, 1.62 V, 0 C; ff_hot: ff devices, low resistors and capacitors, 1.98 V, 70 C). Two runs made them, both on 2026-12-23:
 
-- extracted: `signoff run signoff/sinh_bandpass.toml`, the channel with the drawn core extracted by Magic (capacitance only) and the trim DACs, bias mirror, buffer and input switch as schematics. Its verdict is SIGNOFF OPEN.
-- schematic: `signoff sim signoff/sinh_bandpass.toml ac levels step trim noise supply stability powerup --schematic --out build/sch`, every block from its schematic, with no wiring capacitance.
+- extracted: `signoff run signoff/sinh_bandpass.toml`, the channel with the drawn core extracted by Magic (capacitance only) and the trim DACs, bias mirror, buffer and input switch as schematics. Its verdict is {VERDICT}.
+- schematic: `signoff sim signoff/sinh_bandpass.toml ac levels release step trim noise supply stability powerup hold --schematic --out build/sch`, every block from its schematic, with no wiring capacitance.
 
-The stability bench builds the G_L follower from the blocks' schematics in both runs, so its two columns are the same. The model bench runs in the extracted run only.
+The stability bench builds the G_L follower from the blocks' schematics in both runs, so its two columns are the same. The model bench runs in the extracted run only. Rows with samples give the worst of 20 fixed-seed mismatch samples at each corner; the offset at 0 C and 70 C is the worse of the two temperatures. Compression, THD and HD2 are read from the held state (section Simulation settings). Rows that are not met stand in [signoff/pending](signoff/pending) with their reason.
 
-Rows with samples give the worst of 20 fixed-seed mismatch samples at each corner; the offset at 0 C and 70 C is the worse of the two temperatures. Rows that are not met stand in [signoff/pending](signoff/pending) with their reason. Both runs took gh_trim from a search for out = outref, which was in use before the search read vref through out's follower (section Power-up and trim), so the offset, HD2 and code margin rows include the mismatch of the two followers.
+{RESULTS_TABLE}
 
-| row | limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | status |
-|---|---|---|---|---|---|---|---|---|
-| compression, 5 mVpp to 0.5 Vpp | at least 10 dB | 11.73 dB | 12.22 dB | 11.70 dB | 12.16 dB | 11.09 dB | 11.57 dB | met |
-| THD at 0.5 Vpp | at most 5% | 12.1% | 12.2% | 12.3% | 12.4% | 11.2% | 11.4% | missed, out of reach, pending |
-| HD2 at 0.5 Vpp, worst of 20 samples | at most 2% | 3.54% | 3.16% | 1.81% | 1.87% | 3.47% | 4.31% | missed at tt and ff_hot, pending |
-| settling after a 20 dB step up | at most 5 periods | 1.38 | 1.44 | 1.38 | 1.38 | 1.62 | 1.69 | met |
-| settling after a 20 dB step down | at most 5 periods | 3.75 | 3.81 | 3.44 | 3.75 | 3.75 | 3.88 | met |
-| offset after the trim at 27 C, worst of 20 samples | at most 10 mV | 3.37 mV | 3.40 mV | 1.72 mV | 1.76 mV | 5.02 mV | 5.61 mV | met |
-| offset at 0 C and 70 C after the trim at 27 C, worst of 20 samples at each | at most 35 mV | 3.42 mV | 3.59 mV | 2.04 mV | 1.84 mV | 5.13 mV | 5.80 mV | met |
-| f0 at fcode 4 | 750 Hz to 1250 Hz | 1086 Hz | 984 Hz | 884 Hz | 812 Hz | 1265 Hz | 1134 Hz | met with the extracted core |
-| Q at fcode 4 | 1.5 to 4 | 2.71 | 2.90 | 2.59 | 2.74 | 2.76 | 2.94 | met |
-| input-referred noise, 100 Hz to 10 kHz | at most 1.5 mVrms | 0.74 mVrms | 0.72 mVrms | 0.69 mVrms | 0.68 mVrms | 0.85 mVrms | 0.82 mVrms | met (.noise estimate) |
-| noise, stretch goal | at most 0.7 mVrms | 0.74 mVrms | 0.72 mVrms | 0.69 mVrms | 0.68 mVrms | 0.85 mVrms | 0.82 mVrms | missed at tt and ff_hot (stretch goal) |
-| supply current with iref | at most 1.5 uA | 0.97 uA | 0.97 uA |  |  |  |  | met (tt only) |
-| G_L follower phase margin | at least 60 degrees | 133 | 133 | 127 | 127 | 128 | 128 | met |
-| model against transistors, largest gap | at most 1 dB |  | 0.17 dB |  |  |  |  | met (tt only) |
-| vout offset with a tone at the release (own row) | within 10 mV | 1.06 mV | 1.51 mV | -0.21 mV | -0.02 mV | -4.79 mV | -7.22 mV | met |
-| vout offset after power-up at fcode 1 (own row) | at most 10 mV | 1.17 mV | 3.99 mV | 0.12 mV | 1.61 mV | 1.06 mV | 3.17 mV | met |
-| trim code margin, worst of 20 samples (own row) | at least 2 codes | 5 | 4 | 4 | 3 | 6 | 5 | met |
+{RESULTS_TEXT}
 
-HD2 with no mismatch is 1.90%, 0.60% and 2.15% on the schematic and 2.15%, 0.67% and 3.03% with the extracted core at tt, ss_cold and ff_hot. Every row is judged on the extracted core. The schematic carries no wiring capacitance, so its f0 runs 10% above the extracted core's, and at ff_hot it reaches 1265 Hz, above the 1250 Hz limit. f0 was centred with the extracted core (doc/failures.rst), 8% above its lower limit at ss_cold and 9% below its upper limit at ff_hot. The schematic's G_L now draws its bias devices as the layout does (doc/failures.rst), which raised the schematic's f0 by about 4%. The model row compares the behavioural model with the channel at tt (section Behavioural model).
+**THD is out of reach by analysis.** The sinh damper makes third harmonic in proportion to the compression it gives, and the bandpass removes only a part of it. The ideal node equations give THD of at least 10.4% at every design point whose compression reaches 10 dB and whose step down settles within five periods. Three designs were run on transistors (doc/failures.rst, doc/attempts); the kept one gives {THD_TEXT} with the extracted core. The row is locked as out of reach and stays printed as unmet.
 
-**THD is out of reach by analysis.** The sinh damper makes third harmonic in proportion to the compression it gives, and the bandpass removes only a part of it. The ideal node equations give THD of at least 10.4% at every design point whose compression reaches 10 dB and whose step down settles within five periods. Three designs were run on transistors (doc/failures.rst, doc/attempts); the kept one gives 11.4% at ff_hot, 12.2% at tt and 12.4% at ss_cold with the extracted core. The row is locked as out of reach and stays printed as unmet.
+**HD2 is met at every corner over the samples.** In the held state HD2 follows vout's distance from the null of the sinh element's second harmonic, at about 0.6% to 1% a millivolt. The gate hold keeps vout there under a sustained tone, the G_H trim puts vout within half a step of vref through one follower, and the 25 pfet replicas put the null near vref. The datasheet gives the budget term by term (doc/datasheet.rst, section HD2 budget), and doc/failures.rst records the four attempts.
 
-**HD2 is missed at tt and ff_hot over the samples.** The sinh halves now balance over process and temperature (doc/failures.rst, three attempts), and with no mismatch HD2 stays within 2% at ss_cold. At 70 C the junctions of G_H's gate switches rectify the vout swing and move vout's mean off the sinh centre (by -7.2 mV at ff_hot over the 40 periods of the levels bench, extracted core), and the sinh centre's offset over the samples adds to it. The row stays pending.
-
-**What the phase margin covers.** The stability bench breaks the G_L follower loop at its vout input with vx held at AC ground. The loop crosses unity at 1.00 Hz at tt, 0.58 Hz at ss_cold and 18.7 Hz at ff_hot, below the band, where the gate stacks and gmin set the gain, and its largest loop gain from 100 Hz to 10 kHz is -3.9, -5.1 and -3.8 dB. The margin therefore covers the follower's crossover below the band only; inside the band the follower loop stays below unity gain. The resonator's own loop is judged by the Q row and by the step bench.
-
-**Known limit: gate switch pumping under a sustained tone.** Each floating gate's settle switch pair rectifies a large swing on its input side, and about one junction saturation current flows onto the gate, which returns only through the pseudo-resistor stack. Within the benches this is the HD2 shift above. Over a tone that lasts longer than the stack's time constant (about 2 s at ff_hot, minutes at tt) the gate can move by a few thermal voltages; a settle pulse removes the charge. No row covers tones longer than the benches (doc/failures.rst).
+**What the phase margin covers.** The stability bench breaks the G_L follower loop at its vout input with vx held at AC ground. The loop crosses unity at {UNITY_TEXT}, below the band, where the gate stacks, the hold junctions and gmin set the gain, and its largest loop gain from 100 Hz to 10 kHz is {INBAND_TEXT} dB. The margin therefore covers the follower's crossover below the band only; inside the band the follower loop stays below unity gain. The resonator's own loop is judged by the Q row and by the step bench.
 
 ## Behavioural model
 
@@ -117,18 +95,18 @@ The model bench (`python3 -m sinh_bandpass.model`, a command bench of signoff/si
 | abuf, vos_buf, vshift | buffer with the next channel's 3 pF on each output |
 | C1, CT, CL | the extracted core's capacitors (MIM units and wiring) at 1 kHz, plus the device capacitance that the blocks show at vx and vout (both OTA outputs, the sinh element, the buffer's input) |
 
-The bench then runs the whole channel with the extracted core (trim, f0, then nine tones from 5 mVpp to 0.5 Vpp in 5 dB steps at f0, 20 periods each, the fundamental over the last 10) and the model in the same way, and prints error_db, the largest gap between the two gain curves, with every parameter as a figure of its own. Figures from `make fit` (the model bench at all three corners) on 2026-12-23:
+The bench then runs the whole channel with the extracted core (trim, f0, then nine tones from 5 mVpp to 0.5 Vpp in 5 dB steps at f0, 20 periods each, the fundamental over the last 10) and the model in the same way, and prints error_db, the largest gap between the two gain curves, with every parameter as a figure of its own. Figures from `make fit` (the model bench at all three corners) on 2026-12-23, with the gate hold and the extracted core:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest gap between the model's and the channel's gain curves | 0.17 dB | 0.12 dB | 0.19 dB |
-| compression, model | 12.14 dB | 12.10 dB | 11.43 dB |
-| compression, channel with the extracted core | 12.23 dB | 12.18 dB | 11.58 dB |
-| f0, model and channel | 986 Hz, 984 Hz | 815 Hz, 812 Hz | 1131 Hz, 1134 Hz |
-| Q, model | 2.87 | 2.75 | 2.91 |
-| largest error of the fitted sinh describing function | 3.7% | 6.4% | 1.5% |
+| largest gap between the model's and the channel's gain curves | 0.09 dB | 0.06 dB | 0.19 dB |
+| compression, model | 12.34 dB | 12.29 dB | 11.62 dB |
+| compression, channel with the extracted core | 12.34 dB | 12.27 dB | 11.78 dB |
+| f0, model and channel | 1013 Hz, 974 Hz | 835 Hz, 803 Hz | 1163 Hz, 1122 Hz |
+| Q, model | 3.10 | 2.95 | 3.14 |
+| largest error of the fitted sinh describing function | 3.6% | 6.3% | 1.4% |
 
-The two halves of the sinh element have different source slopes, and one UT takes the compromise between them, which is the error in the last line. The model has no attenuator corners, no charge pumping by the gate switches, no mismatch and no input current. Its parameters are listed at each corner in doc/datasheet.rst.
+The two halves of the sinh element have different source slopes, and one UT takes the compromise between them, which is the error in the last line. The model's f0 runs about 4% above the channel's at every corner since the gate hold was added, while its compression curve still follows the channel's within 0.2 dB; the cause was not found. The model folds the capacitance that the devices add on each gate into that gate's capacitance to ground, and on G_H's gates, where the wide stack couples the gate to its input, that capacitance comes out negative (about -85 fF); a variant that placed it across the coupling unit instead left the f0 gap as it was and doubled the curves' gap at tt, so it was not kept. goH comes out negative (about -0.5 nS), because G_H's + gate sees more of vx through the extracted wiring than its - gate does. The model has no attenuator corners, no gate holds, no mismatch and no input current. Its parameters are listed at each corner in doc/datasheet.rst.
 
 **Planted model-stage fault.** tests/faults/gl_vout_attenuator_1_104.patch builds G_L's vout attenuator 1:104 instead of 1:504, in the schematic and in the layout, and spec:compression_db must catch it. The model bench run by hand on a patched copy (`signoff sim signoff/sinh_bandpass.toml model --corner tt`) fits GLd at 24.5 nS instead of 6.85 nS, and its compression falls from 12.14 dB to 5.66 dB, by 6.5 dB. The channel's falls from 12.23 dB to 5.79 dB, and the model still follows it within 0.22 dB.
 
@@ -140,13 +118,13 @@ Two records run on the model only, outside CI, from the parameters that `make fi
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain at f0, 0.5 mVpp | 4.14 dB | 3.49 dB | 4.04 dB |
-| compression, 5 mVpp to 0.5 Vpp | 12.14 dB | 12.10 dB | 11.42 dB |
-| compression, 0.5 mVpp to 0.5 Vpp | 12.16 dB | 12.12 dB | 11.44 dB |
+| gain at f0, 0.5 mVpp | 4.44 dB | 3.78 dB | 4.36 dB |
+| compression, 5 mVpp to 0.5 Vpp | 12.34 dB | 12.29 dB | 11.62 dB |
+| compression, 0.5 mVpp to 0.5 Vpp | 12.36 dB | 12.31 dB | 11.64 dB |
 
 Below 5 mVpp the channel is linear within 0.02 dB.
 
-`make burst` drives the model at tt with a tone at f0 whose level follows ten syllable-like bursts (50 ms to 200 ms long, 20 ms to 150 ms apart, peaks spread over 40 dB from 5 mVpp to 0.5 Vpp, 5 ms raised-cosine ramps, a floor 50 dB below the top, seed 2026) over 2.4 s, and plots the input and output envelopes against time in build/burst/burst.png. In the run on 2026-12-23 the bursts' 40 dB of input range left 27.9 dB at the output. On the largest burst the output envelope reached 90% of its level 3.4 ms after the onset ramp began (the input ramp alone takes 4.0 ms) and fell to 10% 5.7 ms after the offset ramp began (4.2 ms for the input).
+`make burst` drives the model at tt with a tone at f0 whose level follows ten syllable-like bursts (50 ms to 200 ms long, 20 ms to 150 ms apart, peaks spread over 40 dB from 5 mVpp to 0.5 Vpp, 5 ms raised-cosine ramps, a floor 50 dB below the top, seed 2026) over 2.4 s, and plots the input and output envelopes against time in build/burst/burst.png. In the run on 2026-12-23 the bursts' 40 dB of input range left 27.7 dB at the output. On the largest burst the output envelope reached 90% of its level 3.4 ms after the onset ramp began (the input ramp alone takes 4.0 ms) and fell to 10% 5.9 ms after the offset ramp began (4.1 ms for the input).
 
 ## Layout
 
@@ -163,9 +141,9 @@ The trim DACs, the bias mirror, the buffer and the input switch stay schematic. 
 The project needs the `signoff` command, which is installed on the machine image and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. It judges two configurations:
 
 - signoff/core.toml (kind analog) judges the drawn core alone: zero DRC errors, an LVS match against spice/core.spice, extraction of capacitance only, and compression with the extracted core in the channel at every corner (compression_core_db). Density rules and antenna rules are not run on the core. Its planted fault, tests/faults/gl_vx_coupling_four_units.patch, draws G_L's vx coupling group with 4 units instead of 5, and LVS must catch it.
-- signoff/sinh_bandpass.toml (kind models) runs every channel bench at the typical, slow and fast corners of process, supply and temperature, with fixed-seed mismatch samples where matching matters, with the extracted core in place of core.spice, and the model bench at tt. Its planted faults are tests/faults/gl_inputs_swapped.patch, which swaps G_L's inputs in the layout script's wiring and must be caught by the Q row, and tests/faults/gl_vout_attenuator_1_104.patch, which builds G_L's vout attenuator 1:104 and must be caught by the compression row.
+- signoff/sinh_bandpass.toml (kind models) runs every channel bench at the typical, slow and fast corners of process, supply and temperature, with fixed-seed mismatch samples where matching matters, with the extracted core in place of core.spice, the model bench at tt and the hold bench's sustained-tone row of the project's own. Its planted faults are tests/faults/gl_inputs_swapped.patch, which swaps G_L's inputs in the layout script's wiring and must be caught by the Q row, and tests/faults/gl_vout_attenuator_1_104.patch, which builds G_L's vout attenuator 1:104 and must be caught by the compression row.
 
-On 2026-12-23 the core ended in SIGNOFF PASS, with the fault caught, and the channel in SIGNOFF OPEN, with its fault caught and the rows of signoff/pending open. `.ci/run` runs both, after the netlists, the layout and the tests.
+{SIGNOFF_TEXT}
 
 ## Using it
 
@@ -210,7 +188,7 @@ The trim bench then reads vout - vref at the run's temperature twice: at the ope
 
 Every bench runs with `gmin=1e-13`, Gear integration and a truncation error tolerance of 1 (`trtol=1`, ngspice's default is 7). ngspice finds no DC operating point for the channel with the gate switches open at a smaller gmin at tt and ss_cold, because the gates, hold nodes and stacks then have less than 1e-14 S to the rest of the circuit. Every junction on a floating gate sits between stack or hold nodes, so gmin shunts the stacks (about 1e13 ohm per junction) but pulls no gate towards a rail. It also adds to MA's junction, so the held state of the benches sits a little further towards the hold node than silicon's. Because gmin shunts every stack, the powerup bench's run without a settle pulse shows a faster recovery than the real stacks, whose resistance reaches 1e14 to 1e15 ohm at tt and ss; the hold bench therefore takes its junctions and stacks from the kit's models with no gmin to speak of (section Gate hold).
 
-The levels bench and the hold bench run their tones from the held state: the operating point with settle low, where the gates sit on their stacks and holds. The release bench, the step bench and the powerup bench start from the operating point with settle high and give the 5 ms settle pulse. The operating points with settle low (the f0 search, the held-state tones and the trim program's settled reading) run at a gmin of 2e-13 S, because at 1e-13 S KLU missed one of them in one ss_cold mismatch sample and Sparse 1.3 in four others, while both found all of them at 2e-13 S. The f0 search and the trim program's settled reading use Sparse 1.3 there and the tones KLU, which ran the levels deck at tt in 59 s against 84 s and moved vout's held mean by 0.11 mV and HD2 by 0.07 points. At ss_cold the held state carries about a millivolt of uncertainty between the two solvers (doc/failures.rst).
+The levels bench and the hold bench run their tones from the held state: the operating point with settle low, where the gates sit on their stacks and holds. The release bench, the step bench and the powerup bench start from the operating point with settle high and give the 5 ms settle pulse. The operating points with settle low (the f0 search, the held-state tones and the trim program's settled reading) run at a gmin of 2e-13 S, because at 1e-13 S KLU missed one of them in one ss_cold mismatch sample and Sparse 1.3 in four others, while both found all of them at 2e-13 S. All three use Sparse 1.3 there. KLU at 2e-13 S ran the levels deck at tt in 59 s against Sparse 1.3's 84 s, but it missed the held state of one ss_cold sample of the 60, so the tones stay on Sparse 1.3. At ss_cold the held state carries about a millivolt of uncertainty between the two solvers (doc/failures.rst).
 
 The tighter truncation error tolerance makes the integrator step into the settle release in shorter steps; with the default one, one ss_cold mismatch sample of the levels bench stopped there (doc/failures.rst). `noopiter` starts each operating point with gmin stepping, because the direct Newton iteration failed at every operating point of the trim and levels logs that were read; on three operating points of the trim deck at tt it gave the same vout within 1 nV in 16% less time. `klu` selects ngspice's KLU sparse solver in place of Sparse 1.3; on the levels deck at tt it ran 12% faster and moved vout's mean over the last 10 periods by 6 uV.
 
