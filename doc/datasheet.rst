@@ -88,7 +88,7 @@ settle high for every reading:
 
 The production program is ``python3 -m sinh_bandpass.tester``, and every bench
 runs the same search before it measures. After the trim at 27 C the offset of
-vout stays within {OFFSET_RANGE} mV over 0 C to 70 C (trim bench, 20 samples at
+vout stays within 6.5 mV over 0 C to 70 C (trim bench, 20 samples at
 each corner, extracted core).
 
 Centre frequency codes
@@ -96,7 +96,7 @@ Centre frequency codes
 
 .. image:: response.png
 
-f0 rises by about 243 Hz a code at tt. The curves are the small-signal
+f0 rises by about 233 Hz a code at tt. The curves are the small-signal
 response at out with the extracted core, after the trim at code 4 (response
 bench, ``make response``). Code 4 is the design point at which every figure
 below is taken.
@@ -104,13 +104,13 @@ below is taken.
 =====  ==========  ===============  ==============
 fcode  f0 at tt    f0 at ss_cold    f0 at ff_hot
 =====  ==========  ===============  ==============
-1      262 Hz      216 Hz           303 Hz
-2      508 Hz      419 Hz           587 Hz
-3      749 Hz      617 Hz           863 Hz
-4      984 Hz      812 Hz           1134 Hz
-5      1217 Hz     1004 Hz          1401 Hz
-6      1447 Hz     1195 Hz          1666 Hz
-7      1676 Hz     1386 Hz          1929 Hz
+1      259 Hz      213 Hz           299 Hz
+2      503 Hz      415 Hz           580 Hz
+3      741 Hz      610 Hz           854 Hz
+4      974 Hz      802 Hz           1122 Hz
+5      1205 Hz     993 Hz           1387 Hz
+6      1433 Hz     1182 Hz          1650 Hz
+7      1659 Hz     1370 Hz          1910 Hz
 =====  ==========  ===============  ==============
 
 Level steps
@@ -187,9 +187,17 @@ Gate hold
 While settle is low, each floating gate's switch is held so that no current
 rectified from a tone reaches the gate. G_H's hold nodes follow a copy of
 their gate's divider and G_L's sit on vref. The shift of vout's mean that the
-holds leave under a sustained 0.5 Vpp tone is at most {HOLD_WORST} mV at any
+holds leave under a sustained 0.5 Vpp tone is at most 0.45 mV at any
 corner (hold bench, extracted core), and a tone held for 300 periods moves
-vout's mean by {SUSTAIN_DRIFT} over its last 100 periods (``make hold``).
+vout's mean by -0.22 mV at tt, -0.13 mV at ss_cold and +0.003 mV at ff_hot
+over its last 100 periods (``make hold``, extracted core, no mismatch).
+
+After a settle pulse vout sits 2 to 4 mV above its trimmed value, from the
+switches' charge injection, and relaxes to the held state within about 50 ms
+at ff_hot, over seconds at tt and over minutes at ss_cold. Until then HD2 at
+0.5 Vpp is higher than in the held state: 2.1% at tt and 2.9% at ff_hot in the
+first periods after the release of that run. The HD2 row is judged in the held
+state.
 The junctions between the gates' p-wells and the deep nwells, and between the
 stacks' nwells and the substrate, are not in the kit's device models and are
 not counted. Their leakage is the same on both gates of each pair, so it

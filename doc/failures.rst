@@ -148,7 +148,7 @@ no margin for the 0.4 dB that the compression loses at ff_hot, and both
 later attempts sit within 0.25 periods of the settling limit. The design
 point of attempt 1 is kept, and each attempt has its own record in
 doc/attempts. The row is locked as out of reach and stays pending with its
-best figure on the kept design, now 11.4% at ff_hot with the extracted core
+best figure on the kept design, now 11.1% at ff_hot with the extracted core
 (levels bench).
 
 HD2 at 0.5 Vpp over the corners
@@ -197,9 +197,9 @@ run on transistors:
      - the gate hold (section Gate switches pumped charge below), the G_H
        trim through one follower with the nearer code, HD2 read in the held
        state, pfet replicas of 25 copies
-     - {HD2_TT}
-     - {HD2_SS}
-     - {HD2_FF}
+     - 0.92% schematic, 1.37% extracted
+     - 1.83% schematic, 1.05% extracted
+     - 1.46% schematic, 1.65% extracted
 
 Attempt 1 balanced the static curves at every corner (ratio asymmetry at
 100 mV within 0.014), but 0.27 nA leaves vn and vp so weakly driven that the

@@ -375,14 +375,18 @@ def model_table(caption):
 
 
 def corner_runs(bench, corner, temp=None):
-    """The run folders of one bench at one corner: nominal first, then samples."""
+    """The run folders of one bench at one corner: the nominal run where
+    there is one (a bench of sample rows alone has none), then the samples."""
     base = path_of(f"{SIGNOFF}/{bench}")
     prefix = corner if temp is None else f"{corner}_temp_{temp}"
-    if not os.path.isdir(os.path.join(base, prefix)):
-        raise DatasheetError(f"{SIGNOFF}/{bench}/{prefix} is missing")
+    if not os.path.isdir(base):
+        raise DatasheetError(f"{SIGNOFF}/{bench} is missing")
     samples = sorted((name for name in os.listdir(base) if name.startswith(prefix + "_sample_")),
                      key=lambda name: int(name.rsplit("_", 1)[1]))
-    return [os.path.join(base, name) for name in [prefix] + samples]
+    nominal = [prefix] if os.path.isdir(os.path.join(base, prefix)) else []
+    if not nominal + samples:
+        raise DatasheetError(f"{SIGNOFF}/{bench} has no run at {prefix}")
+    return [os.path.join(base, name) for name in nominal + samples]
 
 
 def figure_of(folder, log, name):

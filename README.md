@@ -44,34 +44,67 @@ The hold bench (`python3 -m sinh_bandpass.hold`) gives the sustained-tone figure
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-{HOLD_TABLE}
+| residual current into G_H's + gate | -3.6e-20 A | 7.0e-20 A | -6.8e-18 A |
+| residual current into G_H's vout gate | -4.8e-18 A | 3.2e-20 A | -1.2e-15 A |
+| G_H's vout gate's swing, and what is left of it against its hold node | 10.2 mV, 0.37 mV | 9.5 mV, 0.30 mV | 11.0 mV, 6.98 mV |
+| G_H's vout stack at its swing | 4.0e13 ohm | 1.6e15 ohm | 3.8e11 ohm |
+| vout's shift from G_H's vout gate | +0.19 mV | -0.05 mV | +0.46 mV |
+| vout's shift from G_L's gates, largest | 0.001 mV | 0.001 mV | 0.001 mV |
+| vout's shift, all four gates (hold_shift_mv) | 0.19 mV | 0.02 mV | 0.45 mV |
+
+The vout gate's residual current is mostly the static part: its junction sees the node's trimmed offset (up to half a trim step) against a hold node on vref, and MA's junction conducts 1.9e-12 S at ff_hot. At ff_hot the short pseudo-resistor's corner comes near f0, so the hold node follows only part of the gate's swing, but the stack conducts most there.
 
 The long form is the sustain bench (`make hold`, outside CI): 0.5 Vpp at f0 from the release of a settle pulse, held for 300 periods, with vout's and vx's means and HD2 over windows of 10 periods in build/hold/sustain.csv and sustain.png. It runs with gmin at 1e-15 S at ff_hot, where the stacks conduct more than that, and at the benches' 1e-13 S at tt and ss_cold, where a lower gmin leaves the stacks' inner nodes undefined (doc/failures.rst). Figures from `make hold` on 2026-12-23 (extracted core):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-{SUSTAIN_TABLE}
+| gmin | 1e-13 S | 1e-13 S | 1e-15 S |
+| vout's mean, periods 10 to 20 after the release | +3.12 mV | +0.52 mV | +3.88 mV |
+| vout's mean, last 10 periods | +2.51 mV | +0.16 mV | +1.43 mV |
+| vout's mean, change over the last 100 periods | -0.22 mV | -0.13 mV | +0.003 mV |
+| vx's mean, last 10 periods | +19.5 mV | +8.0 mV | +13.7 mV |
+| HD2, periods 10 to 20 after the release | 2.11% | 0.42% | 2.91% |
+| HD2, last 10 periods | 1.69% | 0.60% | 1.37% |
 
-{SUSTAIN_TEXT}
+No gate takes up charge from the tone any more: at ff_hot, where the stacks settle within about 0.1 s, vout's mean stands still over the last 100 periods, where the old switches moved it to 21 mV below vref. What the record does show is the release of settle. The switches' charge injection and the tone's onset leave vout 2 to 4 mV above its trimmed value, and vout then relaxes towards the held state with the time constant of G_H's stacks: within about 50 ms at ff_hot, over seconds at tt and over minutes at ss_cold. Until it has, HD2 at 0.5 Vpp sits above its held-state value, 2.1% at tt and 2.9% at ff_hot in the first periods after the release of this run (no mismatch). The HD2 row is judged in the held state, which the channel reaches after that time; a tone that starts within it meets the released channel (doc/datasheet.rst, section Gate hold).
 
 ## Results
 
 Every figure is taken after the trim at 27 C, at the three sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss devices, high resistors and capacitors, 1.62 V, 0 C; ff_hot: ff devices, low resistors and capacitors, 1.98 V, 70 C). Two runs made them, both on 2026-12-23:
 
-- extracted: `signoff run signoff/sinh_bandpass.toml`, the channel with the drawn core extracted by Magic (capacitance only) and the trim DACs, bias mirror, buffer and input switch as schematics. Its verdict is {VERDICT}.
+- extracted: `signoff run signoff/sinh_bandpass.toml`, the channel with the drawn core extracted by Magic (capacitance only) and the trim DACs, bias mirror, buffer and input switch as schematics. Its verdict is SIGNOFF OPEN, with thd_pct, locked out of reach, as its only open row; the same run with `--release` ended the same way.
 - schematic: `signoff sim signoff/sinh_bandpass.toml ac levels release step trim noise supply stability powerup hold --schematic --out build/sch`, every block from its schematic, with no wiring capacitance.
 
 The stability bench builds the G_L follower from the blocks' schematics in both runs, so its two columns are the same. The model bench runs in the extracted run only. Rows with samples give the worst of 20 fixed-seed mismatch samples at each corner; the offset at 0 C and 70 C is the worse of the two temperatures. Compression, THD and HD2 are read from the held state (section Simulation settings). Rows that are not met stand in [signoff/pending](signoff/pending) with their reason.
 
-{RESULTS_TABLE}
+| row | limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | status |
+|---|---|---|---|---|---|---|---|---|
+| compression, 5 mVpp to 0.5 Vpp | at least 10 dB | 11.90 dB | 12.30 dB | 11.88 dB | 12.27 dB | 11.25 dB | 11.65 dB | met |
+| THD at 0.5 Vpp | at most 5% | 11.9% | 12.1% | 12.3% | 12.4% | 10.9% | 11.1% | missed, out of reach, pending |
+| HD2 at 0.5 Vpp, worst of 20 samples | at most 2% | 0.92% | 1.37% | 1.83% | 1.05% | 1.46% | 1.65% | met |
+| settling after a 20 dB step up | at most 5 periods | 1.44 | 1.44 | 1.38 | 1.38 | 1.69 | 1.69 | met |
+| settling after a 20 dB step down | at most 5 periods | 3.81 | 3.88 | 3.75 | 3.81 | 3.94 | 4.00 | met |
+| offset after the trim at 27 C, worst of 20 samples | at most 10 mV | 2.79 mV | 3.72 mV | 1.11 mV | 1.44 mV | 5.03 mV | 6.95 mV | met |
+| offset at 0 C and 70 C after the trim at 27 C, worst of 20 samples at each | at most 35 mV | 2.62 mV | 3.83 mV | 1.60 mV | 1.69 mV | 5.26 mV | 6.47 mV | met |
+| f0 at fcode 4 | 750 Hz to 1250 Hz | 1093 Hz | 974 Hz | 886 Hz | 803 Hz | 1276 Hz | 1122 Hz | met with the extracted core |
+| Q at fcode 4 | 1.5 to 4 | 2.86 | 2.99 | 2.72 | 2.83 | 2.95 | 3.05 | met |
+| input-referred noise, 100 Hz to 10 kHz | at most 1.5 mVrms | 0.72 mVrms | 0.71 mVrms | 0.68 mVrms | 0.67 mVrms | 0.82 mVrms | 0.81 mVrms | met (.noise estimate) |
+| noise, stretch goal | at most 0.7 mVrms | 0.72 mVrms | 0.71 mVrms | 0.68 mVrms | 0.67 mVrms | 0.82 mVrms | 0.81 mVrms | missed at tt and ff_hot (stretch goal) |
+| supply current with iref | at most 1.5 uA | 0.97 uA | 0.97 uA |  |  |  |  | met (tt only) |
+| G_L follower phase margin | at least 60 degrees | 136 | 136 | 130 | 130 | 134 | 134 | met |
+| model against transistors, largest gap | at most 1 dB |  | 0.09 dB |  |  |  |  | met (tt only) |
+| vout offset with a tone at the release (own row) | within 10 mV | 2.15 mV | 3.18 mV | 0.34 mV | 0.55 mV | 1.47 mV | 2.26 mV | met |
+| vout offset after power-up at fcode 1 (own row) | at most 10 mV | 2.17 mV | 3.53 mV | 0.34 mV | 0.72 mV | 0.98 mV | 1.64 mV | met |
+| vout shift under a sustained 0.5 Vpp tone (own row) | at most 1 mV | 0.19 mV | 0.19 mV | 0.11 mV | 0.02 mV | 0.46 mV | 0.45 mV | met |
+| trim code margin, worst of 20 samples (own row) | at least 2 codes | 7 | 6 | 7 | 5 | 8 | 6 | met |
 
-{RESULTS_TEXT}
+With no mismatch HD2 is 0.76%, 0.44% and 1.27% with the extracted core at tt, ss_cold and ff_hot, with vout's held mean 1.16, 1.10 and 1.29 mV above vref. Every row is judged on the extracted core. The schematic carries no wiring capacitance, so its f0 runs 10% to 14% above the extracted core's, and at ff_hot it reaches 1276 Hz, above the 1250 Hz limit. f0 was centred with the extracted core (doc/failures.rst), 7% above its lower limit at ss_cold and 10% below its upper limit at ff_hot. The model row compares the behavioural model with the channel at tt (section Behavioural model).
 
-**THD is out of reach by analysis.** The sinh damper makes third harmonic in proportion to the compression it gives, and the bandpass removes only a part of it. The ideal node equations give THD of at least 10.4% at every design point whose compression reaches 10 dB and whose step down settles within five periods. Three designs were run on transistors (doc/failures.rst, doc/attempts); the kept one gives {THD_TEXT} with the extracted core. The row is locked as out of reach and stays printed as unmet.
+**THD is out of reach by analysis.** The sinh damper makes third harmonic in proportion to the compression it gives, and the bandpass removes only a part of it. The ideal node equations give THD of at least 10.4% at every design point whose compression reaches 10 dB and whose step down settles within five periods. Three designs were run on transistors (doc/failures.rst, doc/attempts); the kept one gives 11.1% at ff_hot, 12.1% at tt and 12.4% at ss_cold with the extracted core. The row is locked as out of reach and stays printed as unmet.
 
-**HD2 is met at every corner over the samples.** In the held state HD2 follows vout's distance from the null of the sinh element's second harmonic, at about 0.6% to 1% a millivolt. The gate hold keeps vout there under a sustained tone, the G_H trim puts vout within half a step of vref through one follower, and the 25 pfet replicas put the null near vref. The datasheet gives the budget term by term (doc/datasheet.rst, section HD2 budget), and doc/failures.rst records the four attempts.
+**HD2 is met at every corner over the samples.** In the held state HD2 follows vout's distance from the null of the sinh element's second harmonic, at about 0.5% to 0.9% a millivolt. The gate hold keeps vout there under a sustained tone, the G_H trim puts vout within half a step of vref through one follower, and the 25 pfet replicas put the null near vref. The datasheet gives the budget term by term (doc/datasheet.rst, section HD2 budget), and doc/failures.rst records the four attempts.
 
-**What the phase margin covers.** The stability bench breaks the G_L follower loop at its vout input with vx held at AC ground. The loop crosses unity at {UNITY_TEXT}, below the band, where the gate stacks, the hold junctions and gmin set the gain, and its largest loop gain from 100 Hz to 10 kHz is {INBAND_TEXT} dB. The margin therefore covers the follower's crossover below the band only; inside the band the follower loop stays below unity gain. The resonator's own loop is judged by the Q row and by the step bench.
+**What the phase margin covers.** The stability bench breaks the G_L follower loop at its vout input with vx held at AC ground. The loop crosses unity at 0.27 Hz at tt, 0.15 Hz at ss_cold and 4.8 Hz at ff_hot, below the band, where the gate stacks, the hold junctions and gmin set the gain, and its largest loop gain from 100 Hz to 10 kHz is -3.7, -4.9 and -3.7 dB. The margin therefore covers the follower's crossover below the band only; inside the band the follower loop stays below unity gain. The resonator's own loop is judged by the Q row and by the step bench.
 
 ## Behavioural model
 
@@ -108,7 +141,7 @@ The bench then runs the whole channel with the extracted core (trim, f0, then ni
 
 The two halves of the sinh element have different source slopes, and one UT takes the compromise between them, which is the error in the last line. The model's f0 runs about 4% above the channel's at every corner since the gate hold was added, while its compression curve still follows the channel's within 0.2 dB; the cause was not found. The model folds the capacitance that the devices add on each gate into that gate's capacitance to ground, and on G_H's gates, where the wide stack couples the gate to its input, that capacitance comes out negative (about -85 fF); a variant that placed it across the coupling unit instead left the f0 gap as it was and doubled the curves' gap at tt, so it was not kept. goH comes out negative (about -0.5 nS), because G_H's + gate sees more of vx through the extracted wiring than its - gate does. The model has no attenuator corners, no gate holds, no mismatch and no input current. Its parameters are listed at each corner in doc/datasheet.rst.
 
-**Planted model-stage fault.** tests/faults/gl_vout_attenuator_1_104.patch builds G_L's vout attenuator 1:104 instead of 1:504, in the schematic and in the layout, and spec:compression_db must catch it. The model bench run by hand on a patched copy (`signoff sim signoff/sinh_bandpass.toml model --corner tt`) fits GLd at 24.5 nS instead of 6.85 nS, and its compression falls from 12.14 dB to 5.66 dB, by 6.5 dB. The channel's falls from 12.23 dB to 5.79 dB, and the model still follows it within 0.22 dB.
+**Planted model-stage fault.** tests/faults/gl_vout_attenuator_1_104.patch builds G_L's vout attenuator 1:104 instead of 1:504, in the schematic and in the layout, and spec:compression_db must catch it. The model bench run by hand on a patched copy (`signoff sim signoff/sinh_bandpass.toml model --corner tt`, 2026-12-23, with the gate hold) fits GLd at 24.2 nS instead of 6.77 nS, and its compression falls from 12.34 dB to 5.74 dB, by 6.6 dB. The channel's falls from 12.34 dB to 5.81 dB, and the model still follows it within 0.18 dB.
 
 ## Long records on the model
 
@@ -143,7 +176,7 @@ The project needs the `signoff` command, which is installed on the machine image
 - signoff/core.toml (kind analog) judges the drawn core alone: zero DRC errors, an LVS match against spice/core.spice, extraction of capacitance only, and compression with the extracted core in the channel at every corner (compression_core_db). Density rules and antenna rules are not run on the core. Its planted fault, tests/faults/gl_vx_coupling_four_units.patch, draws G_L's vx coupling group with 4 units instead of 5, and LVS must catch it.
 - signoff/sinh_bandpass.toml (kind models) runs every channel bench at the typical, slow and fast corners of process, supply and temperature, with fixed-seed mismatch samples where matching matters, with the extracted core in place of core.spice, the model bench at tt and the hold bench's sustained-tone row of the project's own. Its planted faults are tests/faults/gl_inputs_swapped.patch, which swaps G_L's inputs in the layout script's wiring and must be caught by the Q row, and tests/faults/gl_vout_attenuator_1_104.patch, which builds G_L's vout attenuator 1:104 and must be caught by the compression row.
 
-{SIGNOFF_TEXT}
+On 2026-12-23, with the gate hold, `signoff run --release` ended in SIGNOFF PASS for the core, with its fault caught, and in SIGNOFF OPEN for the channel, with both faults caught and thd_pct, locked out of reach with its three attempts, as the only row of signoff/pending. Every other row of the channel is met. `.ci/run` runs both configurations without `--release`, after the netlists, the layout and the tests.
 
 ## Using it
 
