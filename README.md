@@ -31,12 +31,12 @@ The sinh block bench shows the two halves at each corner: each half's source slo
 
 ## Gate hold
 
-A floating gate's reset switch must not feed it charge while settle is low, or the gate walks off for as long as a tone lasts. Each gate's switch (gate_switch) is three nfets of W 0.42 L 0.5 in series, all on settle: MA from the gate to a hold node with its body on the gate, MC from the hold node to a middle node with its body on the hold node, and MB from the middle node to the input node with its body on the input node, each body in its own p-well in a deep nwell. The middle node still charges to the peak of the input's swing through MB, but what it leaks goes into the hold node, and the only junction on the gate, MA's, faces the hold node. While settle is low the hold node sits where the gate sits:
+A floating gate's reset switch must not feed it charge while settle is low, or the gate walks off for as long as a tone lasts. Each gate's switch (gate_switch) is three nfets of W 0.42 L 0.5 in series, all on settle: MA from the gate to a hold node with its body on the gate, MC from the hold node to a middle node with its body on the hold node, and MB from the middle node to the input node with its body on the input node, each body in its own p-well in a deep nwell. The middle node still charges to the peak of the input's swing through MB, but what it leaks goes into the hold node, and the only switch junction on the gate, MA's, faces the hold node. While settle is low the hold node sits where the gate sits:
 
 | gate | hold node | why |
 |---|---|---|
 | G_H, both | a copy of the gate's divider (1 unit of 55 fF from the gate's input node, 10 to vss) tied to vref by a short pseudo-resistor (two pfets W 0.42 L 0.15) | G_H's vout gate swings about 10 mV under a 0.5 Vpp tone, and its offset reaches vout one for one, so the hold node follows the swing and sits on vref in DC |
-| G_L, both | vref, through a pfet (W 0.42 L 0.5) on settle | G_L's gates swing less than 3 mV, and their offsets move vx, which reaches vout only through G_H's output conductance (about 1e-4 of it) |
+| G_L, both | vref, through a pfet (W 0.42 L 0.5) on settle | G_L's gates swing less than 3 mV, and their offsets move vx, which reaches vout only through G_H's output conductance (about 2e-4 of it) |
 
 MA's junction conducts about as much as a stack, so what is left across it still moves the gate. G_H's stacks are therefore two units of W 8 (pseudo_res_wide) instead of three of W 0.42, twelve times the conductance, which brings the junction to stack ratio down from about 7 to between 0.6 and 1.2 while G_H's attenuator corner stays under 10 Hz at ff_hot. Both G_H gates carry the same switch and the same hold network, so the charge that their switches inject at the release matches and G_H's loop sees none of it.
 
@@ -72,7 +72,7 @@ No gate takes up charge from the tone any more: at ff_hot, where the stacks sett
 
 Every figure is taken after the trim at 27 C, at the three sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss devices, high resistors and capacitors, 1.62 V, 0 C; ff_hot: ff devices, low resistors and capacitors, 1.98 V, 70 C). Two runs made them, both on 2026-12-23:
 
-- extracted: `signoff run signoff/sinh_bandpass.toml`, the channel with the drawn core extracted by Magic (capacitance only) and the trim DACs, bias mirror, buffer and input switch as schematics. Its verdict is SIGNOFF OPEN, with thd_pct, locked out of reach, as its only open row; the same run with `--release` ended the same way.
+- extracted: `signoff run signoff/sinh_bandpass.toml --release`, the channel with the drawn core extracted by Magic (capacitance only) and the trim DACs, bias mirror, buffer and input switch as schematics. Its verdict is SIGNOFF OPEN, with thd_pct, locked out of reach, as its only open row.
 - schematic: `signoff sim signoff/sinh_bandpass.toml ac levels release step trim noise supply stability powerup hold --schematic --out build/sch`, every block from its schematic, with no wiring capacitance.
 
 The stability bench builds the G_L follower from the blocks' schematics in both runs, so its two columns are the same. The model bench runs in the extracted run only. Rows with samples give the worst of 20 fixed-seed mismatch samples at each corner; the offset at 0 C and 70 C is the worse of the two temperatures. Compression, THD and HD2 are read from the held state (section Simulation settings). Rows that are not met stand in [signoff/pending](signoff/pending) with their reason.
