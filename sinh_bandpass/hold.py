@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from sinh_bandpass import measure, tester
-from sinh_bandpass.model import ModelError, printed, read_vectors, simulate, subcircuit
+from sinh_bandpass.simulation import SimulationError, printed, read_vectors, simulate, subcircuit
 
 VREF = 0.9
 AMPLITUDE_V = 0.25            # 0.5 Vpp at vin, the levels bench's large tone
@@ -274,6 +274,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (HoldError, ModelError, measure.MeasurementError, tester.TesterError) as error:
+    except (HoldError, SimulationError, measure.MeasurementError, tester.TesterError) as error:
         print(f"hold: {error}", file=sys.stderr)
         sys.exit(1)

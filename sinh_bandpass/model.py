@@ -3,14 +3,13 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
 from scipy import optimize, special
 
 from sinh_bandpass import measure, tester
+from sinh_bandpass.simulation import SimulationError, finish, printed, read_vectors, simulate, start, subcircuit
 
 VREF = 0.9
 # block stimuli: one frequency in the band, well above every attenuator
@@ -39,48 +38,12 @@ POINTS_PER_PERIOD = 64
 CHANNEL_RUNS = 3
 
 OSDI = os.path.join("build", "model", "sinh_bandpass.osdi")
-FAILURES = re.compile(r"^(Error|ERROR|.*[Ff]atal|.*simulation\(s\) aborted|.*Timestep too small"
-                      r"|.*could not be simulated|.*Transient op started|.*measure .* failed)")
-
-
 class ModelError(RuntimeError):
     pass
 
 
 # ---------------------------------------------------------------------------
-# simulator runs
-
-def start(deck, folder):
-    """Starts ngspice on a deck in the background; its log sits beside it."""
-    log = open(os.path.splitext(deck)[0] + ".log", "w")
-    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                               stderr=subprocess.STDOUT, text=True)
-    return process, log
-
-
-def finish(run):
-    """Waits for a run and fails on a non-zero exit or an error line."""
-    process, log = run
-    code = process.wait()
-    log.close()
-    with open(log.name) as handle:
-        lines = handle.read().splitlines()
-    for line in lines:
-        if FAILURES.match(line.strip()):
-            raise ModelError(f"{log.name}: {line.strip()}")
-    if code:
-        raise ModelError(f"{log.name}: ngspice exited with {code}")
-    return lines
-
-
-def simulate(deck, folder):
-    return finish(start(deck, folder))
-
-
-def printed(lines, name):
-    """The one value that a deck echoed as 'name = number'."""
-    return measure.figure_from_lines(lines, name, "ngspice")
-
+# waveforms
 
 def phasor(time, value, frequency, periods):
     """Complex amplitude of the fundamental over the last whole periods."""
@@ -90,17 +53,6 @@ def phasor(time, value, frequency, periods):
     samples = measure.resample(time, value, begin, stop, points)
     phase = 2 * np.pi * frequency * (begin + (stop - begin) * np.arange(points) / points)
     return 2 * np.mean(samples * np.exp(-1j * phase))
-
-
-def read_vectors(path, names):
-    """A wrdata file written with one scale, as a dict of columns."""
-    data = measure.read_columns(path, len(names) + 1)
-    time = data[:, 0]
-    keep = np.append(np.diff(time) > 0, True)
-    columns = {"time": time[keep]}
-    for index, name in enumerate(names, 1):
-        columns[name] = data[keep, index]
-    return columns
 
 
 # ---------------------------------------------------------------------------
@@ -281,26 +233,6 @@ def sinh_fit(folder):
 
 # ---------------------------------------------------------------------------
 # capacitor networks
-
-def subcircuit(netlist, name):
-    """Ports and lines (continuations joined) of one subcircuit."""
-    with open(netlist) as handle:
-        text = handle.read()
-    joined = re.sub(r"\n\+", " ", text)
-    ports, body, inside = None, [], False
-    for line in joined.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and words[1].lower() == name:
-            ports = [word for word in words[2:] if "=" not in word]
-            inside = True
-        elif inside and words[0].lower().startswith(".ends"):
-            return ports, body
-        elif inside:
-            body.append(line)
-    raise ModelError(f"{netlist} has no subcircuit {name}")
-
 
 def capacitors(body):
     """The capacitor lines of a subcircuit: MIM units and extracted wiring."""
@@ -612,6 +544,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, measure.MeasurementError, OSError) as error:
+    except (ModelError, SimulationError, measure.MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from sinh_bandpass import measure
-from sinh_bandpass.model import ModelError, read_vectors, simulate
+from sinh_bandpass.simulation import SimulationError, read_vectors, simulate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VA = os.path.join(ROOT, "model", "sinh_bandpass.va")
@@ -40,6 +40,10 @@ RANGE_DB = 40.0
 FLOOR_DB = 50.0
 
 
+class RecordError(RuntimeError):
+    pass
+
+
 # ---------------------------------------------------------------------------
 # parameters and decks
 
@@ -47,13 +51,13 @@ def read_parameters(path):
     """The fitted parameters: one '*' comment line, then 'name = value' lines
     naming every parameter of the Verilog-A module, and nothing else."""
     if not os.path.isfile(path):
-        raise ModelError(f"{path} is missing: run 'make fit'")
+        raise RecordError(f"{path} is missing: run 'make fit'")
     with open(VA) as handle:
         wanted = set(re.findall(r"^\s*parameter\s+real\s+(\w+)", handle.read(), re.M))
     with open(path) as handle:
         lines = handle.read().splitlines()
     if not lines or not lines[0].startswith("*"):
-        raise ModelError(f"{path}: the first line is not a '*' comment")
+        raise RecordError(f"{path}: the first line is not a '*' comment")
     values = {}
     for number, line in enumerate(lines[1:], 2):
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
@@ -63,10 +67,10 @@ def read_parameters(path):
             value = math.nan
         if not match or not math.isfinite(value) or match.group(1) not in wanted \
                 or match.group(1) in values:
-            raise ModelError(f"{path}:{number}: unparsable line {line!r}")
+            raise RecordError(f"{path}:{number}: unparsable line {line!r}")
         values[match.group(1)] = value
     if set(values) != wanted:
-        raise ModelError(f"{path}: missing parameters {sorted(wanted - set(values))}")
+        raise RecordError(f"{path}: missing parameters {sorted(wanted - set(values))}")
     return values
 
 
@@ -94,7 +98,7 @@ def small_signal_f0(folder, values):
     peak = int(np.argmax(g))
     edge = g[peak] - 3
     if peak == 0 or peak == len(g) - 1 or g[0] > edge or g[-1] > edge:
-        raise ModelError(f"{folder}: the -3 dB points are outside 100 Hz to 10 kHz")
+        raise RecordError(f"{folder}: the -3 dB points are outside 100 Hz to 10 kHz")
     below = np.nonzero(g[:peak] < edge)[0][-1]
     above = peak + np.nonzero(g[peak:] < edge)[0][0]
     low = np.interp(edge, g[below:below + 2], f[below:below + 2])
@@ -207,7 +211,7 @@ def syllables(seed=SEED, duration=DURATION):
         spans.append((start, start + length))
         start += length + rng.uniform(*GAP_S)
     if len(spans) < 2:
-        raise ModelError("the record holds fewer than two bursts")
+        raise RecordError("the record holds fewer than two bursts")
     # uniform in dB, stretched so that the softest and loudest are 40 dB apart
     levels = rng.uniform(0, 1, len(spans))
     levels_db = (levels - levels.min()) / np.ptp(levels) * RANGE_DB - RANGE_DB
@@ -233,7 +237,7 @@ def crossing(time, level, after, above):
     """First time at or after 'after' when level is above (or below) zero."""
     index = np.nonzero((time >= after) & ((level >= 0) if above else (level <= 0)))[0]
     if not len(index):
-        raise ModelError("the envelope never reaches its threshold")
+        raise RecordError("the envelope never reaches its threshold")
     return float(time[index[0]])
 
 
@@ -327,7 +331,7 @@ def main():
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     if not os.path.isfile(OSDI):
-        raise ModelError(f"{OSDI} is missing: build it with 'make model'")
+        raise RecordError(f"{OSDI} is missing: build it with 'make model'")
     out = os.path.abspath(args.out)
     os.makedirs(out, exist_ok=True)
     record = run_sweep if args.record == "sweep" else run_burst
@@ -337,6 +341,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, measure.MeasurementError, OSError) as error:
+    except (RecordError, SimulationError, measure.MeasurementError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)
         sys.exit(1)

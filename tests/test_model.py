@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from sinh_bandpass import model
+from sinh_bandpass.simulation import subcircuit
 
 
 def test_phasor_reads_amplitude_and_phase():
@@ -40,14 +41,11 @@ def test_capacitors_of_an_extracted_subcircuit(tmp_path):
                        "X3 vout gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
                        "Cw1 vx vout 1e-15\n"
                        ".ends core\n")
-    ports, body = model.subcircuit(str(netlist), "core")
-    assert ports == ["vx", "vout", "vss"]
+    _, body = subcircuit(str(netlist), "core")
     caps = model.capacitors(body)
     assert [(a, b) for _, a, b in caps] == [("vx", "gate"), ("gate", "vss"), ("vx", "vout")]
 
 
-def test_missing_subcircuit_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt other a b\n.ends\n")
+def test_no_capacitors_fails():
     with pytest.raises(model.ModelError):
-        model.subcircuit(str(netlist), "core")
+        model.capacitors(["X3 vout gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1"])

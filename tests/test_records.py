@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from sinh_bandpass import records
-from sinh_bandpass.model import ModelError
 
 
 def test_syllables_repeat_with_their_seed():
@@ -34,12 +33,12 @@ def test_envelope_starts_and_ends_on_the_floor_without_jumps():
 
 
 def test_parameters_fail_on_a_missing_file_or_a_bad_line(tmp_path):
-    with pytest.raises(ModelError, match="missing"):
+    with pytest.raises(records.RecordError, match="missing"):
         records.read_parameters(str(tmp_path / "parameters.txt"))
     path = tmp_path / "parameters.txt"
     path.write_text("* fitted\nc1 = 3e-12\nct = three\n")
-    with pytest.raises(ModelError, match="unparsable"):
+    with pytest.raises(records.RecordError, match="unparsable"):
         records.read_parameters(str(path))
     path.write_text("* fitted\nc1 = 3e-12\n")
-    with pytest.raises(ModelError, match="missing parameters"):
+    with pytest.raises(records.RecordError, match="missing parameters"):
         records.read_parameters(str(path))
