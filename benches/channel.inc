@@ -1,5 +1,6 @@
 * channel under test with its bench sources, included by the decks
 
+.include $ROOT/build/xschem/settle_phase.spice
 .include $ROOT/build/xschem/input_switch.spice
 .include $ROOT/build/xschem/trim_dac.spice
 .include $ROOT/build/xschem/bias_mirror.spice

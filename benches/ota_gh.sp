@@ -14,7 +14,7 @@ vout out 0 0.9
 itrimp trimp 0 0
 itrimn trimn 0 0
 
-x1 inp inn out ibias settle trimp trimn vref vdd vss ota_gh
+x1 inp inn out ibias settle trimp trimn vref vdd vss settle ota_gh
 
 * start the open-switch operating point with every floating node at vref
 .nodeset v(x1.gp)=0.9 v(x1.gn)=0.9 v(x1.rp1)=0.9 v(x1.rn1)=0.9 v(x1.holdp)=0.9 v(x1.holdn)=0.9

@@ -96,8 +96,10 @@ def write_blocks(path, header, netlist):
             ("gl_out", "ota_gl", "gl", VREF, VREF, sin(OUTPUT_V))]:
         for pin, level in (("inp", inp), ("inn", inn), ("out", out)):
             lines.append(f"v{name}_{pin} {name}_{pin} 0 {level}")
+        # G_H's gate-side switches open with the rest in a block alone
+        phase = " settle" if cell == "ota_gh" else ""
         block(kind, name, f"x{name} {name}_inp {name}_inn {name}_out {{ib}} settle "
-                          f"{name}_tp {name}_tn vref vdd vss {cell}")
+                          f"{name}_tp {name}_tn vref vdd vss{phase} {cell}")
 
     # sinh element: small-signal at vref, and the DC sweep
     lines.append(f"vsinh sinh_out 0 {sin(SINH_V)}")

@@ -4,10 +4,13 @@
 + gh_trim0 gh_trim1 gh_trim2 gh_trim3 gh_trim4
 + gl_trim0 gl_trim1 gl_trim2 gl_trim3 gl_trim4 probe probe_ref settle
 
-* hold C1 on vref while the gates are reset
-xswitch vin vref settle plate vdd vss input_switch
+* release G_H's gates first, then every other switch
+xphase settle settle_gh settle_late vdd vss settle_phase
 
-xcore plate vx vout vref ib_gh ib_gl ib_sinh settle
+* hold C1 on vref while the gates are reset
+xswitch vin vref settle_late plate vdd vss input_switch
+
+xcore plate vx vout vref ib_gh ib_gl ib_sinh settle_late settle_gh
 + trim_gh_p trim_gh_n trim_gl_p trim_gl_n vdd vss core
 
 * trim DACs, code up raises the OTA's output current

@@ -14,6 +14,7 @@ C {iopin.sym} -400 -160 0 0 {name=p7 lab=trimn}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vref}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -40 0 0 {name=p10 lab=vss}
+C {iopin.sym} -400 0 0 0 {name=p11 lab=settle_gate}
 T {input pair and tail} 0 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MIP L=3 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -198,6 +199,7 @@ C {lab_pin.sym} 1220 970 0 0 {name=ln29 lab=gp}
 C {lab_pin.sym} 1220 990 0 0 {name=ln30 lab=inp}
 C {lab_pin.sym} 1220 1010 0 0 {name=ln31 lab=holdp}
 C {lab_pin.sym} 1220 1030 0 0 {name=ln32 lab=settle}
+C {lab_pin.sym} 1220 1050 0 0 {name=ln32g lab=settle_gate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1000 0 0 {name=CQPC model=cap_mim_m3_1 W=5.244 L=5.244 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 970 0 0 {name=ln33 lab=holdp}
 C {lab_pin.sym} 1600 1030 0 0 {name=ln34 lab=inp}
@@ -243,6 +245,7 @@ C {lab_pin.sym} 1220 1320 0 0 {name=ln53 lab=gn}
 C {lab_pin.sym} 1220 1340 0 0 {name=ln54 lab=inn}
 C {lab_pin.sym} 1220 1360 0 0 {name=ln55 lab=holdn}
 C {lab_pin.sym} 1220 1380 0 0 {name=ln56 lab=settle}
+C {lab_pin.sym} 1220 1400 0 0 {name=ln56g lab=settle_gate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1350 0 0 {name=CQNC model=cap_mim_m3_1 W=5.244 L=5.244 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1320 0 0 {name=ln57 lab=holdn}
 C {lab_pin.sym} 1600 1380 0 0 {name=ln58 lab=inn}

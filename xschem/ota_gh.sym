@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -110 60 -110 {}
-L 4 -60 110 60 110 {}
-L 4 -60 -110 -60 110 {}
-L 4 60 -110 60 110 {}
+L 4 -60 130 60 130 {}
+L 4 -60 -110 -60 130 {}
+L 4 60 -110 60 130 {}
 B 5 -82.5 -92.5 -77.5 -87.5 {name=inp dir=inout}
 L 4 -80 -90 -60 -90 {}
 T {inp} -55 -96 0 0 0.15 0.15 {}
@@ -41,5 +41,8 @@ T {vdd} -55 64 0 0 0.15 0.15 {}
 B 5 -82.5 87.5 -77.5 92.5 {name=vss dir=inout}
 L 4 -80 90 -60 90 {}
 T {vss} -55 84 0 0 0.15 0.15 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=settle_gate dir=inout}
+L 4 -80 110 -60 110 {}
+T {settle_gate} -55 104 0 0 0.15 0.15 {}
 T {@name} -60 -130 0 0 0.2 0.2 {}
-T {@symname} -20 115 0 0 0.2 0.2 {}
+T {@symname} -20 135 0 0 0.2 0.2 {}

@@ -226,6 +226,7 @@ C {lab_pin.sym} 2320 970 0 0 {name=ln69 lab=gp}
 C {lab_pin.sym} 2320 990 0 0 {name=ln70 lab=inp}
 C {lab_pin.sym} 2320 1010 0 0 {name=ln71 lab=holdp}
 C {lab_pin.sym} 2320 1030 0 0 {name=ln72 lab=settle}
+C {lab_pin.sym} 2320 1050 0 0 {name=ln72g lab=settle}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 1000 0 0 {name=MHP L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -240,6 +241,7 @@ C {lab_pin.sym} 1420 1220 0 0 {name=ln77 lab=gn}
 C {lab_pin.sym} 1420 1240 0 0 {name=ln78 lab=inn}
 C {lab_pin.sym} 1420 1260 0 0 {name=ln79 lab=holdn}
 C {lab_pin.sym} 1420 1280 0 0 {name=ln80 lab=settle}
+C {lab_pin.sym} 1420 1300 0 0 {name=ln80g lab=settle}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1250 0 0 {name=MHN L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
