@@ -751,6 +751,13 @@ proc draw_gh_block {} {
         apply $rect via1 33.0 19.99 33.26 20.25 $s
         apply $rect mcon 33.475 20.03 33.645 20.2 $s
 
+        # shield the gate lane from out's lane with a vss lane
+        # The - side draws the same lane beside gn's, so that both gates keep one load.
+        apply $rect m1 26.56 8.0 26.84 30.86 $s
+        apply $rect via1 26.57 19.6 26.83 19.86 $s
+        apply $rect m2 26.51 19.55 26.89 20.43 $s
+        apply $rect via2 26.56 20.1 26.84 20.38 $s
+
         # run the attenuator's coupling plate to the input line
         apply $rect m2 13.96 26.72 17.3 27.12 $s
         apply $rect m2 16.9 7.7 17.3 27.12 $s
@@ -795,14 +802,14 @@ proc draw_gh_block {} {
         # place the gate switch
         # MB, MC and MA from the outside in, each body in its own p-well of the
         # deep n-well drawn below: inp, holdp and gp on the + side.
-        foreach name {b c a} x {37.12 40.58 44.04} {
+        foreach name {b c a} x {37.12 40.58 44.04} y {2.7 2.7 3.4} {
             apply $place gh_block_s${side}_$name gh_block_sw $x 5.03 $s
 
-            # drop the gate to settle
+            # drop the gate to its line: settle for MB and MC, settle_gh for MA
             set g [expr {$x + 1.085}]
             apply $rect mcon [expr {$g + 0.06}] 5.72 [expr {$g + 0.23}] 5.89 $s
-            apply $rect m1 $g 2.7 [expr {$g + 0.29}] 5.92 $s
-            apply $rect via1 [expr {$g + 0.015}] 2.77 [expr {$g + 0.275}] 3.03 $s
+            apply $rect m1 $g $y [expr {$g + 0.29}] 5.92 $s
+            apply $rect via1 [expr {$g + 0.015}] [expr {$y + 0.07}] [expr {$g + 0.275}] [expr {$y + 0.33}] $s
         }
 
         # tie each body to its node
@@ -888,6 +895,11 @@ proc draw_gh_block {} {
 
     # draw settle line
     apply $rect m2 38.2 2.7 55.8 3.1
+
+    # draw settle_gh line
+    # Both MA gates sit on their own line above settle's, which the + side's
+    # MA gate crosses on metal1 to its pin.
+    apply $rect m2 45.12 3.4 48.88 3.8
 
     # place bias and tail rows
     # The lower row holds XMBP in finger 0 and XMB in fingers 1 to 5.
@@ -1135,8 +1147,8 @@ proc draw_gh_block {} {
     apply $rect via1 62.77 19.99 63.03 20.25
 
     # draw pins
-    foreach {name x w} {inp 20.0 1  vref 23.0 1  out 26.275 1  trimp 30.3 1  ibias 36.275 1  settle 47.0 1
-                        vdd 57.0 2  vss 62.9 2  trimn 67.4 1  vref 71.0 1  inn 74.0 1} {
+    foreach {name x w} {inp 20.0 1  vref 23.0 1  out 26.275 1  trimp 30.3 1  ibias 36.275 1
+                        settle_gh 45.27 1  settle 47.0 1  vdd 57.0 2  vss 62.9 2  trimn 67.4 1  vref 71.0 1  inn 74.0 1} {
         set x1 [expr {$x - $w / 2.0}]
         set x2 [expr {$x + $w / 2.0}]
         apply $rect m2 $x1 0 $x2 2.0
@@ -1152,6 +1164,7 @@ proc draw_gh_block {} {
     }
 
     # jog lanes onto pins
+    apply $rect m1 45.125 1.0 45.415 3.4
     apply $rect m1 28.015 2.3 30.45 2.6
     apply $rect m1 30.15 1.0 30.45 2.6
     apply $rect m1 46.85 1.0 47.15 3.1
@@ -1680,16 +1693,16 @@ proc draw_core {} {
         gl_block {vx 0.5 1.0  vout 143.5 1.0  vout 128.8 1.0  ib_gl 10.645 1.0  settle 5.5 1.0
                   vref 8.8 1.0  trim_gl_p 76.0 1.0  trim_gl_n 84.58 1.0  vdd 137.0 2.0  vss 42.015 2.0}
         gh_block {vref 20.0 1.0  vref 23.0 1.0  vx 26.275 1.0  trim_gh_p 30.3 1.0  ib_gh 36.275 1.0
-                  settle 47.0 1.0  vdd 57.0 2.0  vss 62.9 2.0  trim_gh_n 67.4 1.0  vref 71.0 1.0
-                  vout 74.0 1.0}
+                  settle_gh 45.27 1.0  settle 47.0 1.0  vdd 57.0 2.0  vss 62.9 2.0  trim_gh_n 67.4 1.0
+                  vref 71.0 1.0  vout 74.0 1.0}
         sinh_block {vref -7.2 1.0  vout -5.6 1.0  vss 86.1 2.0  ib_sinh 117.2 1.0  vdd 130.08 2.0}
     }
 
     # assign the channel tracks on metal3, top to bottom
     # vref and the supplies run between vx and vout to keep the two filter
     # nodes apart.
-    set tracks {vx 1.0 vdd 2.0 vref 1.0 vss 2.0 vout 1.0 plate 1.0 settle 1.0 ib_gh 1.0 ib_gl 1.0
-                ib_sinh 1.0 trim_gh_p 1.0 trim_gh_n 1.0 trim_gl_p 1.0 trim_gl_n 1.0}
+    set tracks {vx 1.0 vdd 2.0 vref 1.0 vss 2.0 vout 1.0 plate 1.0 settle 1.0 settle_gh 1.0 ib_gh 1.0
+                ib_gl 1.0 ib_sinh 1.0 trim_gh_p 1.0 trim_gh_n 1.0 trim_gl_p 1.0 trim_gl_n 1.0}
     set y [expr {$top - 4.0}]
     foreach {net width} $tracks {
         set track($net) [list [expr {$y - $width}] $y]
