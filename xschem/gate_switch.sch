@@ -16,8 +16,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=ln1 lab=gate}
 C {lab_pin.sym} -20 0 0 0 {name=ln2 lab=settle_gate}
 C {lab_pin.sym} 20 30 0 0 {name=ln3 lab=hold}
-C {lab_pin.sym} 20 0 0 0 {name=ln4 lab=gate}
-T {gate side, body on the gate: its one junction faces the hold node; on its own phase, which opens before MB and MC} -40 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 0 0 0 {name=ln4 lab=hold}
+T {gate side, body on the hold node: its one junction on the gate faces the hold node, and its p-well's junction to the deep nwell loads the hold node, not the gate; on its own phase, which opens before MB and MC} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MC L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
