@@ -6,9 +6,9 @@ pseudo-resistor stack of three units
 * stack of three units from 0.9 V
 vlow low 0 0.9
 vhigh high 0 0.9 ac 1
-x1 high n1 high pseudo_res
-x2 n1 n2 n1 pseudo_res
-x3 n2 low n2 pseudo_res
+x1 high n1 pseudo_res
+x2 n1 n2 pseudo_res
+x3 n2 low pseudo_res
 
 .control
 set num_threads=1

@@ -144,7 +144,7 @@ def write_unit(path, header, netlist, unit):
     lines = ["stack unit", f".include {header}", f".subckt {unit} {' '.join(ports)}"] + body
     lines += [".ends", f".option gmin={JUNCTION_GMIN:g} abstol={JUNCTION_GMIN:g}",
               f"va a 0 pwl(0 {VREF} {span:g} {VREF - UNIT_SWEEP_V:g})", f"vb b 0 {VREF}",
-              f"xunit a b a {unit}", ".control", "set num_threads=1",
+              f"xunit a b {unit}", ".control", "set num_threads=1",
               f"tran {span / 450:g} {span:g} 0 {span / 450:g}",
               "let current = i(vb)", "let voltage = v(a)", "wrdata unit_low.txt voltage current",
               f"alter @va[pwl] = [ 0 {VREF} {span:g} {VREF + UNIT_SWEEP_V:g} ]",

@@ -188,11 +188,9 @@ C {lab_pin.sym} 300 970 0 0 {name=ln23 lab=gp}
 C {lab_pin.sym} 300 1030 0 0 {name=ln24 lab=vss}
 T {11 units: the wide stack adds about 6 fF across the coupling unit} 260 1050 0 0 0.2 0.2 {}
 C {pseudo_res_wide.sym} 600 1000 0 0 {name=XRP1}
-C {lab_pin.sym} 600 1020 0 0 {name=lw_xrp1 lab=holdp}
 C {lab_pin.sym} 560 1000 0 0 {name=ln25 lab=gp}
 C {lab_pin.sym} 640 1000 0 0 {name=ln26 lab=rp1}
 C {pseudo_res_wide.sym} 900 1000 0 0 {name=XRP2}
-C {lab_pin.sym} 900 1020 0 0 {name=lw_xrp2 lab=rp1}
 C {lab_pin.sym} 860 1000 0 0 {name=ln27 lab=rp1}
 C {lab_pin.sym} 940 1000 0 0 {name=ln28 lab=inp}
 T {DC path to the input, two wide units: about twice the switch junction's conductance} 560 1050 0 0 0.2 0.2 {}
@@ -236,11 +234,9 @@ C {lab_pin.sym} 300 1320 0 0 {name=ln47 lab=gn}
 C {lab_pin.sym} 300 1380 0 0 {name=ln48 lab=vss}
 T {11 units: the wide stack adds about 6 fF across the coupling unit} 260 1400 0 0 0.2 0.2 {}
 C {pseudo_res_wide.sym} 600 1350 0 0 {name=XRN1}
-C {lab_pin.sym} 600 1370 0 0 {name=lw_xrn1 lab=holdn}
 C {lab_pin.sym} 560 1350 0 0 {name=ln49 lab=gn}
 C {lab_pin.sym} 640 1350 0 0 {name=ln50 lab=rn1}
 C {pseudo_res_wide.sym} 900 1350 0 0 {name=XRN2}
-C {lab_pin.sym} 900 1370 0 0 {name=lw_xrn2 lab=rn1}
 C {lab_pin.sym} 860 1350 0 0 {name=ln51 lab=rn1}
 C {lab_pin.sym} 940 1350 0 0 {name=ln52 lab=inn}
 T {DC path to the input, two wide units: about twice the switch junction's conductance} 560 1400 0 0 0.2 0.2 {}

@@ -186,28 +186,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=CSP model=cap_mim_m3_1 W=2.
 C {lab_pin.sym} 300 970 0 0 {name=l75 lab=gp}
 C {lab_pin.sym} 300 1030 0 0 {name=l76 lab=vss}
 C {pseudo_res.sym} 600 1000 0 0 {name=XRP1}
-C {lab_pin.sym} 600 1020 0 0 {name=lw_xrp1 lab=holdp}
 C {lab_pin.sym} 560 1000 0 0 {name=l77 lab=gp}
 C {lab_pin.sym} 640 1000 0 0 {name=l78 lab=rp1}
 T {DC path to inp} 560 1050 0 0 0.2 0.2 {}
 C {pseudo_res.sym} 900 1000 0 0 {name=XRP2}
-C {lab_pin.sym} 900 1020 0 0 {name=lw_xrp2 lab=rp1}
 C {lab_pin.sym} 860 1000 0 0 {name=l79 lab=rp1}
 C {lab_pin.sym} 940 1000 0 0 {name=l80 lab=rp2}
 C {pseudo_res.sym} 1200 1000 0 0 {name=XRP3}
-C {lab_pin.sym} 1200 1020 0 0 {name=lw_xrp3 lab=rp2}
 C {lab_pin.sym} 1160 1000 0 0 {name=l81 lab=rp2}
 C {lab_pin.sym} 1240 1000 0 0 {name=l82 lab=rp3}
 C {pseudo_res.sym} 1500 1000 0 0 {name=XRP4}
-C {lab_pin.sym} 1500 1020 0 0 {name=lw_xrp4 lab=rp3}
 C {lab_pin.sym} 1460 1000 0 0 {name=l83 lab=rp3}
 C {lab_pin.sym} 1540 1000 0 0 {name=l84 lab=rp4}
 C {pseudo_res.sym} 1800 1000 0 0 {name=XRP5}
-C {lab_pin.sym} 1800 1020 0 0 {name=lw_xrp5 lab=rp4}
 C {lab_pin.sym} 1760 1000 0 0 {name=l85 lab=rp4}
 C {lab_pin.sym} 1840 1000 0 0 {name=l86 lab=rp5}
 C {pseudo_res.sym} 2100 1000 0 0 {name=XRP6}
-C {lab_pin.sym} 2100 1020 0 0 {name=lw_xrp6 lab=rp5}
 C {lab_pin.sym} 2060 1000 0 0 {name=l87 lab=rp5}
 C {lab_pin.sym} 2140 1000 0 0 {name=l88 lab=inp}
 T {- input network} 0 1170 0 0 0.3 0.3 {}
@@ -218,16 +212,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1250 0 0 {name=CSN model=cap_mim_m3_1 W=2.
 C {lab_pin.sym} 300 1220 0 0 {name=l95 lab=gn}
 C {lab_pin.sym} 300 1280 0 0 {name=l96 lab=vss}
 C {pseudo_res.sym} 600 1250 0 0 {name=XRN1}
-C {lab_pin.sym} 600 1270 0 0 {name=lw_xrn1 lab=holdn}
 C {lab_pin.sym} 560 1250 0 0 {name=l97 lab=gn}
 C {lab_pin.sym} 640 1250 0 0 {name=l98 lab=rn1}
 T {DC path to inn} 560 1300 0 0 0.2 0.2 {}
 C {pseudo_res.sym} 900 1250 0 0 {name=XRN2}
-C {lab_pin.sym} 900 1270 0 0 {name=lw_xrn2 lab=rn1}
 C {lab_pin.sym} 860 1250 0 0 {name=l99 lab=rn1}
 C {lab_pin.sym} 940 1250 0 0 {name=l100 lab=rn2}
 C {pseudo_res.sym} 1200 1250 0 0 {name=XRN3}
-C {lab_pin.sym} 1200 1270 0 0 {name=lw_xrn3 lab=rn2}
 C {lab_pin.sym} 1160 1250 0 0 {name=l101 lab=rn2}
 C {lab_pin.sym} 1240 1250 0 0 {name=l102 lab=inn}
 C {gate_switch.sym} 2400 1000 0 0 {name=XSP}

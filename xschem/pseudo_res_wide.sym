@@ -9,7 +9,5 @@ S {}
 E {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=a dir=inout}
 B 5 37.5 -2.5 42.5 2.5 {name=b dir=inout}
-B 5 -2.5 17.5 2.5 22.5 {name=well dir=inout}
-L 4 0 0 0 20 {}
 L 4 -40 0 40 0 {}
 T {@name} -20 -20 0 0 0.2 0.2 {}
