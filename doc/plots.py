@@ -38,11 +38,11 @@ STEP_LEVELS = ["5", "50", "500", "50", "5"]
 PICO, NANO, MICRO, MILLI = (1e12, "pF"), (1e9, "nS"), (1e6, "us"), (1e3, "mV")
 PARAMETER_UNITS = {
     "c1": PICO, "ct": PICO, "cl": PICO,
-    "gh": NANO, "goh": NANO, "glf": NANO, "gld": NANO, "gol": NANO,
+    "gh": NANO, "gmh": NANO, "goh": NANO, "glf": NANO, "gld": NANO, "gol": NANO,
     "tau_h": MICRO, "tau_lf": MICRO, "tau_ld": MICRO,
     "ibn": (1e9, "nA"),
     "ut": MILLI, "vcentre": MILLI, "vos_h": MILLI, "vos_l": MILLI, "vos_buf": MILLI, "vshift": MILLI,
-    "abuf": (1, ""),
+    "ahx": (1, ""), "abuf": (1, ""),
 }
 
 

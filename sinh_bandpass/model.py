@@ -1,8 +1,10 @@
 # Behavioural model bench
 
 import argparse
+import collections
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -36,6 +38,12 @@ POINTS_PER_PERIOD = 64
 # the channel's levels run in this many ngspice processes, each with its own
 # trim and f0
 CHANNEL_RUNS = 3
+# the pseudo-resistor units of the gates' stacks, each two alike transistors
+# in series with their gates on their middle node
+STACK_CELLS = ["pseudo_res", "pseudo_res_wide"]
+# the largest negative capacitance of a unit's middle node that counts as
+# rounding, against its transistors' capacitance
+ROUNDING = 1e-3
 
 OSDI = os.path.join("build", "model", "sinh_bandpass.osdi")
 class ModelError(RuntimeError):
@@ -202,24 +210,27 @@ def block_figures(folder, lines, probes):
 
 
 def sinh_fit(folder):
-    """Centre, small-signal conductance and the UT whose describing function
-    follows the block's over the output swing."""
+    """Centre, and the IbN and UT whose describing function about vref, where
+    the trim holds vout, has the block's slope there and follows the block's
+    over the output swing: about vref, IbN sinh((v - centre)/UT) has the
+    slope IbN cosh(centre/UT)/UT and the describing function that slope
+    times 2 UT I1(A/UT)."""
     data = measure.read_columns(os.path.join(folder, "sinh.txt"), 2)
     v, i = data[:, 0] - VREF, data[:, 1]
     if np.any(np.diff(i) <= 0):
         raise ModelError("the sinh element's current does not rise with vout")
     centre = float(np.interp(0.0, i, v))
     slope = np.gradient(i, v)
-    gn = float(np.interp(centre, v, slope))
+    g0 = float(np.interp(0.0, v, slope))
 
     theta = np.linspace(0, 2 * np.pi, 512, endpoint=False)
-    if centre + FIT_AMPLITUDES_V[-1] > v[-1] or centre - FIT_AMPLITUDES_V[-1] < v[0]:
+    if FIT_AMPLITUDES_V[-1] > v[-1] or -FIT_AMPLITUDES_V[-1] < v[0]:
         raise ModelError("the sinh sweep does not cover the fitted amplitudes")
-    block = np.array([2 * np.mean(np.interp(centre + a * np.sin(theta), v, i) * np.sin(theta))
+    block = np.array([2 * np.mean(np.interp(a * np.sin(theta), v, i) * np.sin(theta))
                       for a in FIT_AMPLITUDES_V])
 
     def model(ut):
-        return 2 * gn * ut * special.iv(1, FIT_AMPLITUDES_V / ut)
+        return 2 * g0 * ut * special.iv(1, FIT_AMPLITUDES_V / ut)
 
     def cost(ut):
         return float(np.sum(np.log(model(ut) / block) ** 2))
@@ -228,7 +239,8 @@ def sinh_fit(folder):
                                       options={"xatol": 1e-7})
     ut = float(result.x)
     error = float(np.max(np.abs(model(ut) / block - 1)))
-    return {"vcentre": centre, "gn": gn, "ut": ut, "ibn": gn * ut, "sinh_fit_error": error}
+    return {"vcentre": centre, "g0": g0, "ut": ut, "ibn": g0 * ut / math.cosh(centre / ut),
+            "sinh_fit_error": error}
 
 
 # ---------------------------------------------------------------------------
@@ -247,12 +259,15 @@ def capacitors(body):
 
 
 def write_network(path, header, ports, caps, extra, drives, nodes):
-    """AC deck of a capacitor network: one port driven at a time, the others
-    on AC ground, inner nodes free (1e15 ohm to ground for the operating
-    point). Prints the driven port's capacitance and the nodes' gains."""
-    inner = sorted({node for _, a, b in caps for node in (a, b)} - set(ports))
+    """AC deck of a capacitor network: one port driven at a time, the other
+    driven ports held on AC ground by their sources, the remaining ports on
+    ground, inner nodes free (1e15 ohm to ground for the operating point).
+    Prints the driven port's capacitance, the current into each held port
+    per volt on it (c_DRIVEN_HELD), and the nodes' gains. caps and extra are
+    (line, node, node) triples."""
+    inner = sorted({node for _, a, b in caps + extra for node in (a, b)} - set(ports) - {"0"})
     lines = ["capacitor network", f".include {header}", ".subckt network " + " ".join(ports)]
-    lines += [line for line, _, _ in caps] + extra
+    lines += [line for line, _, _ in caps + extra]
     lines += [f"rfree{index} {node} 0 1e15" for index, node in enumerate(inner)]
     lines.append(".ends")
     lines.append("xnet " + " ".join(f"d_{port}" if port in drives else "0" for port in ports) + " network")
@@ -264,6 +279,10 @@ def write_network(path, header, ports, caps, extra, drives, nodes):
         lines.append(f"ac lin 1 {BLOCK_HZ:g} {BLOCK_HZ:g}")
         lines.append(f"let c_{port} = -imag(i(v_{port})) / {w:.10g}")
         lines.append(f"echo \"c_{port} = $&c_{port}\"")
+        for held in drives:
+            if held != port:
+                lines.append(f"let c_{port}_{held} = imag(i(v_{held})) / {w:.10g}")
+                lines.append(f"echo \"c_{port}_{held} = $&c_{port}_{held}\"")
         for node in nodes:
             lines.append(f"let a_{port}_{node} = real(v(xnet.{node}))")
             lines.append(f"echo \"a_{port}_{node} = $&a_{port}_{node}\"")
@@ -273,28 +292,189 @@ def write_network(path, header, ports, caps, extra, drives, nodes):
         handle.write("\n".join(lines) + "\n")
 
 
-def gate_capacitance(folder, header, netlist, cell, gate, port, gain):
-    """The capacitance that the devices on a floating gate add to its MIM
-    units, from the block's simulated gate gain and its capacitor network."""
+# ---------------------------------------------------------------------------
+# the gates' pseudo-resistor stacks
+
+def mosfets(body):
+    """Name, [drain, gate, source, body], model and lower-case parameters of
+    each line with four nodes and a model (quoted expressions dropped)."""
+    found = []
+    for line in body:
+        words = re.sub(r"'[^']*'", "''", line).split()
+        plain = [word for word in words[1:] if "=" not in word]
+        if words[0][0] not in "xXmM" or len(plain) != 5:
+            continue
+        parameters = {}
+        for word in words[1:]:
+            key, separator, value = word.partition("=")
+            if separator:
+                parameters[key.lower()] = value
+        found.append((words[0], plain[:4], plain[4].lower(), parameters))
+    return found
+
+
+def number(parameters, key):
+    try:
+        return float(parameters[key])
+    except (KeyError, ValueError):
+        return None
+
+
+def unit_shape(netlist, cell):
+    """Model, W and L of a pseudo-resistor unit: two alike transistors
+    between its two ports."""
     ports, body = subcircuit(netlist, cell)
-    deck = os.path.join(folder, f"network_{cell}_{gate}.sp")
-    write_network(deck, header, ports, capacitors(body), [], [port], [gate])
+    devices = mosfets(body)
+    shapes = {(model, number(p, "w"), number(p, "l")) for _, _, model, p in devices}
+    if len(ports) != 2 or len(devices) != 2 or len(shapes) != 1 or None in next(iter(shapes)):
+        raise ModelError(f"{cell} is not two alike transistors of a given W and L between two ports")
+    return shapes.pop()
+
+
+def flatten(netlist, body, cells):
+    """The transistors of a body, each instance of the cells replaced by the
+    cell's transistors, their inner nodes named after the instance."""
+    found = mosfets(body)
+    for line in body:
+        words = line.split()
+        plain = [word for word in words[1:] if "=" not in word]
+        if words[0][0] not in "xX" or not plain or plain[-1] not in cells:
+            continue
+        ports, cell_body = subcircuit(netlist, plain[-1])
+        if len(plain) - 1 != len(ports):
+            raise ModelError(f"{words[0]} gives {plain[-1]} {len(plain) - 1} nodes, not {len(ports)}")
+        nodes = dict(zip(ports, plain[:-1]))
+        for name, terminals, model, parameters in mosfets(cell_body):
+            terminals = [nodes.get(node, f"{words[0]}_{node}") for node in terminals]
+            found.append((f"{words[0]}_{name}", terminals, model, parameters))
+    return found
+
+
+def stack_devices(devices, shapes):
+    """Each transistor of a pseudo-resistor unit among devices, as its cell,
+    its middle node (gate on drain) and the end that its source and body sit
+    on. Every middle node must carry two of them."""
+    found = []
+    for _, (drain, gate, source, bulk), model, parameters in devices:
+        size = number(parameters, "w"), number(parameters, "l")
+        for cell, (shape_model, *shape_size) in shapes.items():
+            if model != shape_model or None in size or not all(
+                    math.isclose(a, b, rel_tol=1e-3) for a, b in zip(size, shape_size)):
+                continue
+            if gate == drain and source == bulk:
+                found.append((cell, gate, source))
+            elif gate == source and drain == bulk:
+                found.append((cell, gate, drain))
+    counts = collections.Counter(middle for _, middle, _ in found)
+    odd = sorted(middle for middle, count in counts.items() if count != 2)
+    if odd:
+        raise ModelError(f"pseudo-resistor middle nodes without two transistors: {', '.join(odd)}")
+    return found
+
+
+def write_units(path, header, netlist, cells):
+    """AC deck of each pseudo-resistor unit alone at vref: one end driven,
+    the other held."""
+    lines = ["pseudo-resistor units of sinh_bandpass for the model", f".include {header}",
+             f".include {netlist}"]
+    for cell in cells:
+        lines += [f"va_{cell} a_{cell} 0 dc {VREF} ac 1", f"vb_{cell} b_{cell} 0 dc {VREF} ac 0",
+                  f"x_{cell} a_{cell} b_{cell} {cell}"]
+    w = 2 * np.pi * BLOCK_HZ
+    lines += [".control", "set num_threads=1", f"ac lin 1 {BLOCK_HZ:g} {BLOCK_HZ:g}"]
+    for cell in cells:
+        lines += [f"let c_end_{cell} = -imag(i(va_{cell})) / {w:.10g}",
+                  f"let c_across_{cell} = imag(i(vb_{cell})) / {w:.10g}",
+                  f"echo \"c_end_{cell} = $&c_end_{cell}\"",
+                  f"echo \"c_across_{cell} = $&c_across_{cell}\""]
+    lines += [".endc", ".end"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def unit_capacitances(c_end, c_across, cell="unit"):
+    """Each transistor's capacitance (middle node to its end) and the middle
+    node's to ground, of a unit of two alike transistors in series, from the
+    capacitance of one end with the other held and the capacitance across:
+    with C each and Cm on the middle, c_end = C (C + Cm) / (2 C + Cm) and
+    c_across = C^2 / (2 C + Cm)."""
+    device = c_end + c_across
+    if not (c_across > 0 and device > 0):
+        raise ModelError(f"{cell}: capacitance {c_end:.4g} F at its end, {c_across:.4g} F across")
+    middle = device ** 2 / c_across - 2 * device
+    if middle < -ROUNDING * device:
+        raise ModelError(f"{cell}: its middle node shows {middle:.4g} F to ground")
+    return device, max(middle, 0.0)
+
+
+def stack_capacitors(stack, units):
+    """Capacitor triples of the stacks: each transistor's capacitance from
+    its middle node to its end, and each middle node's to ground."""
+    caps = [(f"cstack{index} {middle} {end} {units[cell][0]:.6g}", middle, end)
+            for index, (cell, middle, end) in enumerate(stack)]
+    middles = sorted({(middle, cell) for cell, middle, _ in stack})
+    caps += [(f"cmiddle{index} {middle} 0 {units[cell][1]:.6g}", middle, "0")
+             for index, (middle, cell) in enumerate(middles) if units[cell][1] > 0]
+    return caps
+
+
+def unit_figures(folder, header, netlist):
+    """Each unit cell's shape and its transistors' and middle node's
+    capacitances at the run's corner."""
+    shapes = {cell: unit_shape(netlist, cell) for cell in STACK_CELLS}
+    deck = os.path.join(folder, "units.sp")
+    write_units(deck, header, netlist, STACK_CELLS)
     lines = simulate(deck, folder)
-    a_caps = printed(lines, f"a_{port}_{gate}")
-    c_port = printed(lines, f"c_{port}")
-    coupling = c_port / (1 - a_caps)
-    total = coupling / a_caps
-    return coupling / gain - total
+    units = {cell: unit_capacitances(printed(lines, f"c_end_{cell}"), printed(lines, f"c_across_{cell}"),
+                                     cell) for cell in STACK_CELLS}
+    return shapes, units
 
 
-def core_network(folder, header, netlist, gate_caps):
-    """CT, CL and the four gates' gains from vx and vout, in the extracted core."""
+def device_capacitance(coupling, total, gain, where="a gate"):
+    """The capacitance to ground that a gate's devices add beyond its
+    network, from the gate's simulated gain: gain = coupling / (total + C),
+    with coupling the current into the held gate per volt on its input and
+    total the held gate's own capacitance."""
+    capacitance = coupling / gain - total
+    if not capacitance > 0:
+        raise ModelError(f"{where}: the devices would add {capacitance:.4g} F to ground")
+    return capacitance
+
+
+def gate_capacitance(folder, header, netlist, cell, gate, port, gain, shapes, units):
+    """The capacitance to ground that the devices on a floating gate add to
+    its MIM units and its stack, from the block's simulated gate gain."""
+    ports, body = subcircuit(netlist, cell)
+    stack = stack_devices(flatten(netlist, body, shapes), shapes)
+    if gate not in {end for _, _, end in stack}:
+        raise ModelError(f"{cell} has no pseudo-resistor on {gate}")
+    deck = os.path.join(folder, f"network_{cell}_{gate}.sp")
+    write_network(deck, header, ports + [gate], capacitors(body), stack_capacitors(stack, units),
+                  [port, gate], [])
+    lines = simulate(deck, folder)
+    return device_capacitance(printed(lines, f"c_{port}_{gate}"), printed(lines, f"c_{gate}"), gain,
+                              f"{cell}'s {gate}")
+
+
+def core_network(folder, header, netlist, gate_caps, shapes, units):
+    """CT, CL and the four gates' gains from vx and vout, in the extracted
+    core with its stacks and the gates' device capacitance."""
     ports, body = subcircuit(netlist, "core")
+    stack = stack_devices(mosfets(body), shapes)
+    missing = sorted(set(gate_caps) - {end for _, _, end in stack})
+    if missing:
+        raise ModelError(f"no pseudo-resistor on {', '.join(missing)} in the extracted core")
+    extra = stack_capacitors(stack, units)
+    extra += [(f"cdev_{gate} {gate} 0 {c:.6g}", gate, "0") for gate, c in gate_caps.items()]
     gates = list(gate_caps)
-    extra = [f"cdev_{gate} {gate} 0 {c:.6g}" for gate, c in gate_caps.items()]
     deck = os.path.join(folder, "network_core.sp")
     write_network(deck, header, ports, capacitors(body), extra, ["vx", "vout"], gates)
-    lines = simulate(deck, folder)
+    return network_figures(simulate(deck, folder), gates)
+
+
+def network_figures(lines, gates):
+    """CT and CL of the core's network and each gate's gain from vx and vout,
+    from its deck's lines."""
     network = {"ct_net": printed(lines, "c_vx"), "cl_net": printed(lines, "c_vout")}
     for port in ["vx", "vout"]:
         for gate in gates:
@@ -317,22 +497,29 @@ def c1_of(folder, header, netlist):
 def parameters(blocks, sinh, network, c1):
     """The node equations' coefficients. Each OTA's current is its pair's
     gm times the difference of its two gates, and each gate follows vx and
-    vout through the extracted capacitor network."""
+    vout through the extracted capacitor network. G_H's gates see vx through
+    the wiring, which the model keeps as that divider (ahx), so goH is G_H's
+    own output conductance."""
     n = network
     gh = blocks["gm_h"] * (n["a_vout_xgh_gn"] - n["a_vout_xgh_gp"])
-    goh = blocks["go_h"] - blocks["gm_h"] * (n["a_vx_xgh_gp"] - n["a_vx_xgh_gn"])
+    ahx = n["a_vx_xgh_gp"] - n["a_vx_xgh_gn"]
     glf = blocks["gm_lp"] * n["a_vx_xgl_gp"] - blocks["gm_ln"] * n["a_vx_xgl_gn"]
     gld = blocks["gm_ln"] * n["a_vout_xgl_gn"] - blocks["gm_lp"] * n["a_vout_xgl_gp"]
-    return {
+    values = {
         "c1": c1,
         "ct": n["ct_net"] + blocks["c_out_h"] + blocks["c_buffer_vx"],
         "cl": n["cl_net"] + blocks["c_out_l"] + blocks["c_sinh"] + blocks["c_buffer_vout"],
-        "gh": gh, "goh": goh, "glf": glf, "gld": gld, "gol": blocks["go_l"],
+        "gh": gh, "gmh": blocks["gm_h"], "ahx": ahx, "goh": blocks["go_h"],
+        "glf": glf, "gld": gld, "gol": blocks["go_l"],
         "tau_h": blocks["tau_h"], "tau_lf": blocks["tau_lf"], "tau_ld": blocks["tau_ld"],
         "ibn": sinh["ibn"], "ut": sinh["ut"], "vcentre": sinh["vcentre"],
         "vos_h": blocks["vos_h"], "vos_l": blocks["vos_l"],
         "abuf": blocks["abuf"], "vos_buf": blocks["vos_buf"], "vshift": blocks["vshift"],
     }
+    for name in ["c1", "ct", "cl"]:
+        if not values[name] > 0:
+            raise ModelError(f"the fitted {name} is {values[name]:.4g} F")
+    return values
 
 
 # ---------------------------------------------------------------------------
@@ -464,17 +651,18 @@ def main():
         simulate(deck, folder)
         sinh = sinh_fit(folder)
         print("model: blocks simulated", flush=True)
+        shapes, units = unit_figures(folder, args.header, args.netlist)
         gate_caps = {
             "xgh_gp": gate_capacitance(folder, args.header, args.netlist, "ota_gh", "gp", "inp",
-                                       blocks["a_h_block"]),
+                                       blocks["a_h_block"], shapes, units),
             "xgh_gn": gate_capacitance(folder, args.header, args.netlist, "ota_gh", "gn", "inn",
-                                       blocks["a_h_block"]),
+                                       blocks["a_h_block"], shapes, units),
             "xgl_gp": gate_capacitance(folder, args.header, args.netlist, "ota_gl", "gp", "inp",
-                                       blocks["a_lp_block"]),
+                                       blocks["a_lp_block"], shapes, units),
             "xgl_gn": gate_capacitance(folder, args.header, args.netlist, "ota_gl", "gn", "inn",
-                                       blocks["a_ln_block"]),
+                                       blocks["a_ln_block"], shapes, units),
         }
-        network = core_network(folder, args.header, args.netlist, gate_caps)
+        network = core_network(folder, args.header, args.netlist, gate_caps, shapes, units)
         c1 = c1_of(folder, args.header, args.netlist)
         values = parameters(blocks, sinh, network, c1)
 
@@ -517,10 +705,17 @@ def main():
     figure("cl_pf", values["cl"] * 1e12, "CL, capacitance on vout")
     figure("c1_pf", values["c1"] * 1e12, "C1")
     figure("gh_ns", values["gh"] * 1e9, "GH")
-    figure("goh_ns", values["goh"] * 1e9, "goH")
+    figure("gmh_ns", values["gmh"] * 1e9, "gmH, G_H's pair")
+    figure("ahx", values["ahx"], "ahx, vx's divider onto G_H's + gate less its - gate")
+    figure("ghx_ns", values["gmh"] * values["ahx"] * 1e9, "gmH ahx, G_H's answer to vx")
+    figure("goh_ns", values["goh"] * 1e9, "goH, G_H's own output conductance")
     figure("glf_ns", values["glf"] * 1e9, "GLf")
     figure("gld_ns", values["gld"] * 1e9, "GLd")
     figure("gol_ns", values["gol"] * 1e9, "goL")
+    for cell, (device, _) in units.items():
+        figure(f"{cell}_device_ff", device * 1e15, f"each {cell} transistor, middle node to its end")
+    for gate, capacitance in gate_caps.items():
+        figure(f"{gate}_device_ff", capacitance * 1e15, f"{gate}'s devices to ground beyond its stack")
     figure("tau_h_us", values["tau_h"] * 1e6, "G_H's mirror lag")
     figure("tau_lf_us", values["tau_lf"] * 1e6, "G_L's mirror lag from vx")
     figure("tau_ld_us", values["tau_ld"] * 1e6, "G_L's mirror lag from vout")
@@ -535,6 +730,7 @@ def main():
     figure("model_f0_hz", model_f0, "model's small-signal f0")
     figure("model_q", printed(model_lines, "q"), "model's small-signal Q")
     figure("f0_hz", f0, "channel's small-signal f0")
+    figure("f0_gap_pct", 100 * (model_f0 / f0 - 1), "model's f0 above the channel's")
     figure("model_compression_db", model_gains[0] - model_gains[-1], "model's compression")
     figure("compression_db", gains[0] - gains[-1], "channel's compression")
     figure("error_db", float(np.max(np.abs(model_gains - gains))), "largest gap between the curves")

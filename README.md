@@ -110,20 +110,22 @@ With no mismatch HD2 is 0.76%, 0.44% and 1.27% with the extracted core at tt, ss
 
 model/sinh_bandpass.va is a Verilog-A module of the channel's two node equations with sinh damping, and of the buffer at the output. OpenVAF compiles it in the build (`make model`) into build/model/sinh_bandpass.osdi, which ngspice loads with `pre_osdi`. With every voltage referred to vref it reads
 
-    CT dvx/dt    = -GH (vout_h - vos_h) - goH vx + C1 dvin/dt
+    CT dvx/dt    = -GH (vout_h - vos_h) + gmH ahx vx_h - goH vx + C1 dvin/dt
     CL dvout/dt  =  GLf (vx_l - vos_l) - GLd vout_l - goL vout - IbN sinh((vout - vcentre)/UT)
     out - outref =  abuf vout + vos_buf
 
-where vout_h, vx_l and vout_l are the OTAs' inputs one current-mirror pole later. That lag is under a degree at f0, but vx and vout are in quadrature there, so it takes about 3% of the damping away (doc/failures.rst).
+where vout_h, vx_h, vx_l and vout_l are the OTAs' inputs one current-mirror pole later. That lag is under a degree at f0, but vx and vout are in quadrature there, so it takes about 3% of the damping away (doc/failures.rst). The wiring couples vx into G_H's + gate (1.3 fF, against 0.07 fF into its - gate), and G_H's pair turns that into a current in phase with vx: ahx is that divider, the gain from vx to G_H's + gate less the gain to its - gate, and gmH ahx vx acts on vx as a negative conductance of about 0.5 nS. goH is G_H's own output conductance. No conductance or gain of the model is held to a sign; its capacitances must be positive.
 
 The model bench (`python3 -m sinh_bandpass.model`, a command bench of signoff/sinh_bandpass.toml) fits every parameter at the run's corner from simulations, with no value typed in:
 
 | parameters | taken from |
 |---|---|
-| GH, GLf, GLd | each pair's gm per gate volt in ota_gh and ota_gl (a 1 kHz tone after a settle pulse, each block fed from its own bias_mirror at fcode 4), times each gate's gain from vx and from vout in the extracted core's capacitor network, to which the pair's own gate capacitance is added as the block's attenuation shows it |
-| goH, goL | each OTA's output driven with a 20 mV tone while its inputs sit on vref; goH also holds G_H's + gate seeing vx through the wiring |
+| GH, GLf, GLd | each pair's gm per gate volt in ota_gh and ota_gl (a 1 kHz tone after a settle pulse, each block fed from its own bias_mirror at fcode 4), times each gate's gain from vx and from vout in the extracted core's capacitor network (below) |
+| gmH, ahx | G_H's pair's gm per gate volt, as for GH; the gain from vx to G_H's + gate less the gain to its - gate in the same network, which only the wiring makes |
+| gate gains | the extracted core's MIM units and wiring, each transistor of the gates' pseudo-resistor stacks as a capacitor between its gate (the unit's middle node) and its source where it stands in the core, and on each gate the capacitance to ground that its other devices add. A unit's transistors come from pseudo_res and pseudo_res_wide simulated alone at vref (one end driven, the other held): with two alike transistors of C in series and Cm on the middle node, the end shows C (C + Cm)/(2 C + Cm) and the unit C^2/(2 C + Cm) across. A gate's devices come from its block: its gain there is the current into the held gate per volt on its input over the held gate's own capacitance plus that of its devices, both from the block's MIM units and stacks. Every one of these capacitances must come out positive |
+| goH, goL | each OTA's output driven with a 20 mV tone while its inputs sit on vref |
 | tau_h, tau_lf, tau_ld | the phase of each pair's gm at 1 kHz |
-| IbN, vcentre, UT | a DC sweep of sinh_gm over vref ± 200 mV: the zero-current point, the slope there (IbN/UT), and the UT whose describing function follows the block's from 5 mV to 150 mV |
+| IbN, vcentre, UT | a DC sweep of sinh_gm over vref ± 200 mV: the zero-current point, and the IbN and UT whose describing function about vref, where the trim holds vout, has the block's slope there (IbN cosh(vcentre/UT)/UT) and follows the block's from 5 mV to 150 mV |
 | vos_h, vos_l | each OTA's output current with both inputs on vref and its gates held, over its gm |
 | abuf, vos_buf, vshift | buffer with the next channel's 3 pF on each output |
 | C1, CT, CL | the extracted core's capacitors (MIM units and wiring) at 1 kHz, plus the device capacitance that the blocks show at vx and vout (both OTA outputs, the sinh element, the buffer's input) |
@@ -139,7 +141,7 @@ The bench then runs the whole channel with the extracted core (trim, f0, then ni
 | Q, model | 3.10 | 2.95 | 3.14 |
 | largest error of the fitted sinh describing function | 3.6% | 6.3% | 1.4% |
 
-The two halves of the sinh element have different source slopes, and one UT takes the compromise between them, which is the error in the last line. The model's f0 runs about 4% above the channel's at every corner since the gate hold was added, while its compression curve still follows the channel's within 0.2 dB; the cause was not found. The model folds the capacitance that the devices add on each gate into that gate's capacitance to ground, and on G_H's gates, where the wide stack couples the gate to its input, that capacitance comes out negative (about -85 fF); a variant that placed it across the coupling unit instead left the f0 gap as it was and doubled the curves' gap at tt, so it was not kept. goH comes out negative (about -0.5 nS), because G_H's + gate sees more of vx through the extracted wiring than its - gate does. The model has no attenuator corners, no gate holds, no mismatch and no input current. Its parameters are listed at each corner in doc/datasheet.rst.
+The two halves of the sinh element have different source slopes, and one UT takes the compromise between them, which is the error in the last line. The model's f0 follows the channel's within 0.4% at the three corners (bench figure f0_gap_pct). It ran 4% above it after the gate hold was added, because the model took G_H's gates' gain from vout 8% above the channel's (0.0930 against 0.0861 at tt, from an .ac of the channel with vx and vout driven), so GH came out at 31.3 nS against the channel's 28.7 nS. Two things made that gain. The hold copy (1 unit from the gate's input node, 10 to vss) hangs on the same input node as the gate's coupling unit, and the model read the coupling unit off the input node's capacitance, so it took 116 fF for a 58 fF unit and folded -85 fF onto each G_H gate, where -43 fF would have given the block's gain. And the wide stack (four transistors of about 30 fF in series, 7.4 fF across, 11% of the gate's coupling) was folded onto the gate as well, where the wiring on the stack's inner nodes (12 fF on the node between its two units) takes 1.9% of the gate's gain in the extracted core; the fold could not see that, and it gave 0.0875 where the channel has 0.0861. With each stack transistor on its own nodes and the gates' other devices to ground (about 34 fF on each G_H gate), the network gives 0.0860. What is left comes from the drawn devices, which the blocks do not have: G_H's pair is drawn as four fingers of W 1 where the block has one device of W 4, and with the extracted devices its gm per gate volt comes out 1.1% lower, so GH is 1.0% above the channel's; and the blocks' devices at vout show 48 fF more than the drawn ones (6.550 pF against 6.502 pF on vout for the channel without its wiring, schematic against extracted), which puts CL 0.7% above the channel's (7.17 pF against 7.12 pF). The two cancel in f0. The sinh fit is made about vref, where the trim holds vout, since the channel's vout sits 6 to 9 mV below the sinh element's zero-current point: fitted about that point, the slope at vref came out 2% above the block's, which took 0.13 dB off the model's gain at small levels once f0 and goH were right. The model has no attenuator corners, no gate holds, no mismatch and no input current. Its parameters are listed at each corner in doc/datasheet.rst.
 
 **Planted model-stage fault.** tests/faults/gl_vout_attenuator_1_104.patch builds G_L's vout attenuator 1:104 instead of 1:504, in the schematic and in the layout, and spec:compression_db must catch it. The model bench run by hand on a patched copy (`signoff sim signoff/sinh_bandpass.toml model --corner tt`, 2026-12-23, with the gate hold) fits GLd at 24.2 nS instead of 6.77 nS, and its compression falls from 12.34 dB to 5.74 dB, by 6.6 dB. The channel's falls from 12.34 dB to 5.81 dB, and the model still follows it within 0.18 dB.
 
