@@ -13,6 +13,8 @@ TRIM_TEMP = 27.0
 SETTLE_PULSE = 5e-3
 RELEASED_FROM = 9e-3
 RELEASED_TO = 10e-3
+RELTOL = 1e-3
+READ_RELTOL = 2e-4
 
 
 class TesterError(RuntimeError):
@@ -63,8 +65,13 @@ class Channel:
         self.session.command(f"alter v{name} dc={self.supply if high else 0.0:.6g}")
 
     def read(self):
-        """out - outref with settle high, so each gate sits on its node."""
+        """out - outref with settle high, so each gate sits on its node.
+
+        The reading runs at five times ngspice's default tolerance, because
+        from the session's starting guess Newton otherwise stops about 20 uV
+        short of the solution that gmin stepping finds."""
         self.pin("settle", True)
+        self.session.command(f"option reltol={READ_RELTOL}")
         return self.session.value("v(out) - v(outref)")
 
     def read_released(self, expression):
@@ -75,7 +82,7 @@ class Channel:
         this operating point in some mismatch samples at 0 C. The benches'
         settings come back after it.
         """
-        self.session.command("option sparse gmin=2e-13")
+        self.session.command(f"option sparse gmin=2e-13 reltol={RELTOL}")
         self.pin("settle", False)
         try:
             return self.session.value(expression)
@@ -162,8 +169,21 @@ class Session:
     def value(self, expression):
         """Runs an operating point and returns one expression of it."""
         self.command("op")
+        return self.evaluate(expression)
+
+    def evaluate(self, expression):
+        """One expression of the vectors that the last analysis left."""
         lines = self.command(f"let tester_value = {expression}")
         return self.printed(lines + self.command("print tester_value"), expression)
+
+    def script(self, path, variables):
+        """Sends the commands of a control file, after setting its variables."""
+        for name, value in variables.items():
+            self.command(f"set {name} = {value}")
+        with open(path) as handle:
+            for line in handle:
+                if line.strip() and not line.lstrip().startswith("*"):
+                    self.command(line.strip())
 
     @staticmethod
     def printed(lines, expression):
@@ -187,6 +207,22 @@ class Session:
             lines = self.command(f"meas tran tester_value avg tester_wave from={start:g} to={stop:g}")
             means.append(self.printed(lines + self.command("print tester_value"), expression))
         return means
+
+    def node_voltages(self):
+        """Every node voltage of the last operating point by name, the
+        devices' inner body nodes included."""
+        voltages = {}
+        for line in self.command("print all"):
+            match = re.match(r"\s*(?:v\()?([^\s()=]+)\)?\s*=\s*(\S+)\s*$", line)
+            if not match or match.group(1).endswith("#branch"):
+                continue
+            try:
+                voltages[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise TesterError(f"unreadable node voltage: {line!r}") from error
+        if not voltages:
+            raise TesterError("the operating point printed no node voltage")
+        return voltages
 
     def close(self):
         try:
@@ -218,15 +254,51 @@ def fixture_lines(root, netlist):
     return kept
 
 
-def write_deck(path, root, header, netlist):
-    """The trim deck: the fixture, settle high, and vin on vref."""
+def write_deck(path, root, header, netlist, nodesets=None, stimulus=("vsignal signal 0 0.9",),
+               title="production trim of sinh_bandpass"):
+    """A deck of the channel: the fixture, settle high, vin on vref unless
+    another stimulus is given, and a starting guess for every node where one
+    is given."""
     with open(path, "w") as handle:
-        handle.write("production trim of sinh_bandpass\n")
+        handle.write(f"{title}\n")
         handle.write(f".include {header}\n.include {netlist}\n")
         handle.write("\n".join(fixture_lines(root, netlist)) + "\n")
         handle.write(f"vsettle settle 0 dc {{vdd}} pwl(0 {{vdd}} {SETTLE_PULSE:g} {{vdd}} "
                      f"{SETTLE_PULSE + 10e-6:g} 0)\n")
-        handle.write("vsignal signal 0 0.9\n.end\n")
+        handle.write("\n".join(stimulus) + "\n")
+        for node, voltage in sorted((nodesets or {}).items()):
+            handle.write(f".nodeset v({node})={voltage:.12g}\n")
+        handle.write(".end\n")
+
+
+def starting_guess(deck, log, temp):
+    """Node voltages inside the channel at mid-scale codes with settle high,
+    found once by gmin stepping. The bench's own nodes are left out, because
+    KLU cannot hold a node that only a voltage source drives, and so are the
+    trim DACs': their bit lines swing from rail to rail between codes, and a
+    guess that holds them at mid-scale keeps Newton from converging."""
+    session = Session(deck, log)
+    try:
+        session.command(f"option temp={temp}")
+        session.command("op")
+        voltages = session.node_voltages()
+    finally:
+        session.close()
+    return {node: voltage for node, voltage in voltages.items()
+            if node.split(".")[1 if node.startswith("m.") else 0] == "xdut" and ".xtrim_" not in node}
+
+
+def guessed_session(deck, log, root, header, netlist, temp, **deck_options):
+    """A session on the deck rewritten with the starting guess, in which every
+    operating point starts from that guess."""
+    write_deck(deck, root, header, netlist, **deck_options)
+    guess_log = os.path.splitext(log.name)[0] + "_guess.log"
+    with open(guess_log, "w") as handle:
+        guess = starting_guess(deck, handle, temp)
+    write_deck(deck, root, header, netlist, guess, **deck_options)
+    session = Session(deck, log)
+    session.command(f"option temp={temp} noopiter=0")
+    return session, len(guess)
 
 
 def main():
@@ -243,14 +315,17 @@ def main():
 
     root = os.path.abspath(args.root)
     deck = os.path.join(args.folder, "trim.sp")
-    write_deck(deck, root, args.header, args.netlist)
     print(f"trim: {args.vdd} V, trimmed at {TRIM_TEMP} C, read at {args.temp} C", flush=True)
 
+    # start every operating point from the first one
+    # From no guess each operating point takes about a thousand iterations
+    # of gmin stepping; from the mid-scale solution, the devices' inner body
+    # nodes included, Newton converges directly in ten or twenty.
     with open(os.path.join(args.folder, "trim.log"), "w") as log:
-        session = Session(deck, log)
+        session, guessed = guessed_session(deck, log, root, args.header, args.netlist, TRIM_TEMP)
+        print(f"trim: starting guess for {guessed} nodes", flush=True)
         try:
             channel = Channel(session, args.vdd)
-            session.command(f"option temp={TRIM_TEMP}")
             gl_code, gh_code, untrimmed, residual = trim(channel)
             follower = reference_reading(channel)
             print(f"trim: gl_trim {gl_code}, gh_trim {gh_code}", flush=True)

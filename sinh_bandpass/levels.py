@@ -1,0 +1,175 @@
+# Levels bench: compression and distortion at f0
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from sinh_bandpass import measure, tester
+from sinh_bandpass.simulation import read_vectors
+
+VREF = 0.9
+SMALL_VPP = 0.005
+LARGE_VPP = 0.5
+# held-state tones: the small one needs only its fundamental; the large
+# one has settled, mean and HD2 alike, well inside its first five periods
+SMALL_PERIODS = 10
+SMALL_POINTS = 64
+SETTLE_PERIODS = 5
+READ_PERIODS = 10
+LARGE_PERIODS = SETTLE_PERIODS + READ_PERIODS
+LARGE_POINTS = 128
+# the release: the tone starts before settle falls, as in the release bench,
+# and HD2 is read over periods 10 to 20 after the release
+TONE_LEAD = 0.5e-3
+RELEASE_READ = (10, 20)
+RELEASE_POINTS = 96
+
+STIMULUS = (
+    "vamplitude amplitude 0 0.0025",
+    "vfrequency frequency 0 1000",
+    "vstart start 0 0",
+    "bsignal tone 0 v = 0.9 + v(amplitude) * sin(2 * pi * v(frequency) * max(time - v(start), 0))",
+    "* AC stimulus in series with the tone",
+    "vsignal signal tone dc 0 ac 1",
+)
+
+
+def window(time, value, begin, end):
+    """The trace up to end, which harmonics() reads over its last periods,
+    checked to reach back to begin."""
+    if begin < time[0] or end > time[-1] + 1e-9:
+        raise measure.MeasurementError(f"window {begin:g} to {end:g} s is outside the trace")
+    keep = time <= end + 1e-9
+    return time[keep], value[keep]
+
+
+def tone(session, supply, amplitude, periods, points, f0, path):
+    """A tone from the held state: the operating point with settle low."""
+    step = 1 / f0 / points
+    session.command(f"alter vamplitude dc={amplitude:g}")
+    session.command("alter vstart dc=0")
+    session.command("alter vsettle dc=0")
+    session.command("alter @vsettle[pwl] = [ 0 0 1 0 ]")
+    session.command("option sparse gmin=2e-13")
+    session.command(f"tran {step:.9g} {periods / f0:.9g} 0 {step:.9g}")
+    session.command("option klu gmin=1e-13")
+    session.command(f"wrdata {path} v(out)-v(outref) v(xdut.vout)")
+    session.command(f"alter vsettle dc={supply:g}")
+
+
+def release(session, supply, f0, path):
+    """The large tone from the trimmed state, present while settle falls."""
+    falls = TONE_LEAD
+    stop = falls + RELEASE_READ[1] / f0
+    step = 1 / f0 / RELEASE_POINTS
+    session.command(f"alter vamplitude dc={LARGE_VPP / 2:g}")
+    session.command("alter vstart dc=0")
+    session.command(f"alter vsettle dc={supply:g}")
+    session.command(f"alter @vsettle[pwl] = [ 0 {supply:g} {falls:g} {supply:g} {falls + 10e-6:g} 0 ]")
+    session.command(f"tran {step:.9g} {stop:.9g} 0 {step:.9g}")
+    session.command(f"wrdata {path} v(out)-v(outref) v(xdut.vout)")
+    return falls
+
+
+def held_figures(folder, f0):
+    """Compression, distortion and vout's mean from the held-state tones."""
+    small = read_vectors(os.path.join(folder, "small.txt"), ["output", "vout"])
+    large = read_vectors(os.path.join(folder, "large.txt"), ["output", "vout"])
+    small_harmonics = measure.harmonics(small["time"], small["output"], f0, READ_PERIODS // 2)
+    large_harmonics = measure.harmonics(large["time"], large["output"], f0, READ_PERIODS)
+
+    # vout's mean over the last two halves of the read
+    stop = large["time"][-1]
+    half = READ_PERIODS // 2 / f0
+    early = measure.resample(large["time"], large["vout"], stop - 2 * half, stop - half, 1280).mean()
+    late = measure.resample(large["time"], large["vout"], stop - half, stop, 1280).mean()
+    return {
+        "gain_small_db": 20 * np.log10(small_harmonics[0] / (SMALL_VPP / 2)),
+        "gain_large_db": 20 * np.log10(large_harmonics[0] / (LARGE_VPP / 2)),
+        "compression_db": measure.compression_db(SMALL_VPP / 2, small_harmonics[0],
+                                                 LARGE_VPP / 2, large_harmonics[0]),
+        "thd_pct": 100 * measure.thd(large_harmonics),
+        "hd2_pct": 100 * measure.hd2(large_harmonics),
+        "hd3_pct": 100 * large_harmonics[2] / large_harmonics[0],
+        "held_mv": 1000 * (late - VREF),
+        "drift_mv": 1000 * (late - early),
+    }
+
+
+def release_figures(folder, f0, falls):
+    """HD2 and vout's mean over periods 10 to 20 after the release."""
+    trace = read_vectors(os.path.join(folder, "release.txt"), ["output", "vout"])
+    begin = falls + RELEASE_READ[0] / f0
+    end = falls + RELEASE_READ[1] / f0
+    periods = RELEASE_READ[1] - RELEASE_READ[0]
+    time, output = window(trace["time"], trace["output"], begin, end)
+    amplitudes = measure.harmonics(time, output, f0, periods)
+    mean = measure.resample(time, trace["vout"][:len(time)], time[-1] - periods / f0, time[-1],
+                            256 * periods).mean()
+    return {"release_hd2_pct": 100 * measure.hd2(amplitudes), "release_mv": 1000 * (mean - VREF)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Trims the channel and reads its tones at f0.")
+    parser.add_argument("--root", default=os.getcwd())
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    parser.add_argument("--large-periods", type=int, default=LARGE_PERIODS,
+                        help="periods of the large held-state tone, read over its last ten")
+    args = parser.parse_args()
+    if args.large_periods < LARGE_PERIODS:
+        parser.error(f"the large tone needs at least {LARGE_PERIODS} periods")
+    if not args.header or not args.netlist or args.vdd != args.vdd or args.temp != args.temp:
+        parser.error("needs the header, netlist, supply and temperature (SIGNOFF_* variables)")
+    root = os.path.abspath(args.root)
+    folder = os.path.abspath(args.folder)
+
+    with open(os.path.join(folder, "levels.log"), "w") as log:
+        session, guessed = tester.guessed_session(
+            os.path.join(folder, "levels.sp"), log, root, args.header, args.netlist, tester.TRIM_TEMP,
+            stimulus=STIMULUS, title="levels of sinh_bandpass")
+        print(f"levels: starting guess for {guessed} nodes", flush=True)
+        try:
+            session.command("set wr_singlescale")
+
+            # trim at 27 C, then read at the run's temperature
+            channel = tester.Channel(session, args.vdd)
+            gl_code, gh_code, _, _ = tester.trim(channel)
+            print(f"levels: gl_trim {gl_code}, gh_trim {gh_code}", flush=True)
+            session.command(f"option temp={args.temp} reltol={tester.RELTOL}")
+
+            # find f0 with the gates released, as every deck does
+            session.script(os.path.join(root, "benches", "f0.ctl"), {"supply": f"{args.vdd:g}"})
+            f0 = session.evaluate("f0_hz")
+            gain_db = session.evaluate("peak_db")
+            session.command(f"alter vfrequency dc={f0:.8g}")
+            print(f"levels: f0 {f0:.1f} Hz", flush=True)
+
+            # run both tones from the held state, then the release
+            tone(session, args.vdd, SMALL_VPP / 2, SMALL_PERIODS, SMALL_POINTS, f0, os.path.join(folder, "small.txt"))
+            tone(session, args.vdd, LARGE_VPP / 2, args.large_periods, LARGE_POINTS, f0, os.path.join(folder, "large.txt"))
+            print("levels: held-state tones done", flush=True)
+            falls = release(session, args.vdd, f0, os.path.join(folder, "release.txt"))
+            print("levels: release done", flush=True)
+        finally:
+            session.close()
+
+    figures = {"gl_code": gl_code, "gh_code": gh_code, "f0_hz": f0, "gain_db": gain_db}
+    figures.update(held_figures(folder, f0))
+    figures.update(release_figures(folder, f0, falls))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (tester.TesterError, measure.MeasurementError, OSError) as error:
+        print(f"levels: {error}", file=sys.stderr)
+        sys.exit(1)
