@@ -407,9 +407,9 @@ proc draw_gl_block {} {
     # Draw the gate switches
     # Each body sits in its own p-well pocket of a deep nwell, ringed by nwell
     # on vdd. Left to right the pockets hold MB, MC and MA on the + side (bodies
-    # inp, holdp and gp) and MA, MC and MB on the - side (gn, holdn and inn).
+    # inp, holdp and holdp) and MA, MC and MB on the - side (holdn, holdn and inn).
     # Each tap sits on the side of the strip that carries the body's node.
-    foreach {side x0 taps tie} {p 36.0 {left right right} 5.0  n 100.0 {left left right} 12.0} {
+    foreach {side x0 taps tie} {p 36.0 {left right left} 5.0  n 100.0 {right left right} 12.0} {
         apply $rect dnwell $x0 68.0 [expr {$x0+14.57}] 74.0
         apply $rect nwell [expr {$x0-0.4}] 67.6 [expr {$x0+14.97}] 69.03
         apply $rect nwell [expr {$x0-0.4}] 72.97 [expr {$x0+14.97}] 74.4
@@ -505,14 +505,14 @@ proc draw_gl_block {} {
     apply $via1 37.65 96.25
     apply $rect m1 112.82 70.2 113.22 96.5
     apply $via1 113.02 96.25
-    apply $rect m1 48.82 70.2 49.22 72.3
-    apply $rect m1 101.45 70.2 101.85 72.3
-    apply $rect m2 48.82 71.8 54.7 72.3
-    apply $via1 49.02 72.05
+    apply $rect m1 48.42 70.2 48.82 72.3
+    apply $rect m1 101.75 70.2 102.15 72.3
+    apply $rect m2 48.42 71.8 54.7 72.3
+    apply $via1 48.62 72.05
     apply $via1 54.5 72.05
-    apply $rect m2 93.0 71.8 101.85 72.3
+    apply $rect m2 93.0 71.8 102.15 72.3
     apply $via1 93.2 72.05
-    apply $via1 101.65 72.05
+    apply $via1 101.95 72.05
 
     # Run gp and gn up to the array straps
     apply $rect m1 54.3 71.8 54.7 104.7
@@ -815,7 +815,7 @@ proc draw_gh_block {} {
         # tie each body to its node
         apply $rect li 37.87 6.52 38.04 6.89 $s
         apply $rect li 42.12 6.52 42.29 6.89 $s
-        apply $rect li 45.58 6.52 45.75 6.89 $s
+        apply $rect li 44.79 6.52 44.96 6.89 $s
 
         # join the middle node and the hold node
         foreach {x1 x2} {38.615 41.545  42.075 45.005} {
@@ -824,19 +824,18 @@ proc draw_gh_block {} {
             apply $rect m1 $x1 7.3 $x2 7.56 $s
         }
 
-        # bring the input and gate bodies up to their lines
+        # bring MB's body and MA's gate-side drain up to their lines
         apply $rect mcon 37.47 6.89 37.64 7.06 $s
         apply $rect m1 37.425 6.83 37.685 8.1 $s
         apply $rect via1 37.425 7.77 37.685 8.03 $s
-        apply $rect mcon 45.98 6.89 46.15 7.06 $s
-        apply $rect m1 45.935 6.83 46.195 8.7 $s
-        apply $rect via1 45.935 8.37 46.195 8.63 $s
+        apply $rect m1 45.55 6.08 45.81 8.7 $s
+        apply $rect via1 45.55 8.37 45.81 8.63 $s
 
         # route input and gate lines
         apply $rect m2 16.9 7.7 37.685 8.1 $s
         apply $rect via1 19.87 7.77 20.13 8.03 $s
         apply $rect m1 19.85 1.0 20.15 8.1 $s
-        apply $rect m2 27.0 8.3 46.195 8.7 $s
+        apply $rect m2 27.0 8.3 45.81 8.7 $s
         apply $rect via1 27.02 8.37 27.28 8.63 $s
 
         # lift the hold node to the hold copy's strap

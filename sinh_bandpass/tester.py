@@ -199,7 +199,7 @@ class Session:
 
     def averages(self, expressions, start, stop):
         """Runs the power-up transient and returns the mean of each expression."""
-        self.command(f"tran 20u {stop:g} 0 20u")
+        self.command(f"tran 20u {stop:g} 0 50u")
         means = []
         for expression in expressions:
             self.command(f"let tester_wave = {expression}")
