@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+import time
 
 import numpy as np
 
@@ -129,18 +130,23 @@ def main():
     root = os.path.abspath(args.root)
     folder = os.path.abspath(args.folder)
 
+    started = time.monotonic()
+
+    def progress(text):
+        print(f"levels: {text} at {time.monotonic() - started:.1f} s", flush=True)
+
     with open(os.path.join(folder, "levels.log"), "w") as log:
         session, guessed = tester.guessed_session(
             os.path.join(folder, "levels.sp"), log, root, args.header, args.netlist, tester.TRIM_TEMP,
             stimulus=STIMULUS, title="levels of sinh_bandpass")
-        print(f"levels: starting guess for {guessed} nodes", flush=True)
+        progress(f"starting guess for {guessed} nodes")
         try:
             session.command("set wr_singlescale")
 
             # trim at 27 C, then read at the run's temperature
             channel = tester.Channel(session, args.vdd)
             gl_code, gh_code, _, _ = tester.trim(channel)
-            print(f"levels: gl_trim {gl_code}, gh_trim {gh_code}", flush=True)
+            progress(f"gl_trim {gl_code}, gh_trim {gh_code}")
             session.command(f"option temp={args.temp} reltol={tester.RELTOL}")
 
             # find f0 with the gates released, as every deck does
@@ -148,14 +154,14 @@ def main():
             f0 = session.evaluate("f0_hz")
             gain_db = session.evaluate("peak_db")
             session.command(f"alter vfrequency dc={f0:.8g}")
-            print(f"levels: f0 {f0:.1f} Hz", flush=True)
+            progress(f"f0 {f0:.1f} Hz")
 
             # run both tones from the held state, then the release
             tone(session, args.vdd, SMALL_VPP / 2, SMALL_PERIODS, SMALL_POINTS, f0, os.path.join(folder, "small.txt"))
             tone(session, args.vdd, LARGE_VPP / 2, args.large_periods, LARGE_POINTS, f0, os.path.join(folder, "large.txt"))
-            print("levels: held-state tones done", flush=True)
+            progress("held-state tones done")
             falls = release(session, args.vdd, f0, os.path.join(folder, "release.txt"))
-            print("levels: release done", flush=True)
+            progress("release done")
         finally:
             session.close()
 

@@ -72,7 +72,17 @@ class Channel:
         short of the solution that gmin stepping finds."""
         self.pin("settle", True)
         self.session.command(f"option reltol={READ_RELTOL}")
-        return self.session.value("v(out) - v(outref)")
+        try:
+            return self.session.value("v(out) - v(outref)")
+        except TesterError:
+            # retry from gmin stepping at the default tolerance
+            # Now and then, at 0 C, neither Newton from the guess nor the
+            # fallbacks reach the tighter tolerance.
+            self.session.command(f"option reltol={RELTOL} noopiter")
+            try:
+                return self.session.value("v(out) - v(outref)")
+            finally:
+                self.session.command("option noopiter=0")
 
     def read_released(self, expression):
         """An expression at the operating point with the gates released.
