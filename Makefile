@@ -10,7 +10,7 @@ SAMPLES ?= 0
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout model extract picture sim test signoff crossings fit sweep burst response hold datasheet clean
+.PHONY: all netlists layout model extract picture sim test signoff crossings long-read fit sweep burst response hold datasheet clean
 
 all: netlists layout model
 
@@ -55,10 +55,17 @@ sim: netlists layout
 # crossings of the ranges, outside CI; figures go into doc/crossings.rst
 CROSSINGS := slow_cold,fast_hot_low,ss_rc_low,ff_rc_high
 
-crossings: netlists
+crossings: netlists layout
 	signoff sim crossings/crossings.toml ota_gl ota_gh sinh_gm input_switch trim_dac bias_mirror buffer stability \
 		--corner $(CROSSINGS) --schematic --out build/crossings/blocks
 	signoff sim crossings/crossings.toml ac levels --corner fast_hot_low --schematic --out build/crossings/channel
+	signoff sim crossings/crossings.toml levels levels_fcode1 levels_fcode7 levels_retrim --corner fast_cold_high \
+		--out build/crossings/release
+
+# the levels bench with a 40-period held-state tone against its 15-period
+# read, on three mismatch samples at every corner, outside CI
+long-read: netlists layout
+	signoff sim $(CONFIG) levels levels_long --corner tt,ss_cold,ff_hot --samples 3 --out build/long-read
 
 # the model's parameters at the three corners, with the transistors' curves
 FIT := build/model/fit/spec/model

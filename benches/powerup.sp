@@ -5,7 +5,7 @@ power-up and gate reset
 * vx starts on a rail, as after the channel was off, with settle high for 5 ms
 .param vx_start=0
 .ic v(xdut.vx)={vx_start}
-vsettle settle 0 dc {vdd} pwl(0 {vdd} 5m {vdd} 5.01m 0)
+vsettle settle 0 dc {vdd} pwl(0 {vdd} 5m {vdd} 5.0001m 0)
 vsignal signal 0 0.9
 
 .control
@@ -55,7 +55,7 @@ reset
 * then settle through the pseudo-resistors alone, so the run reports the
 * error it leaves. gmin puts about 1e13 ohm across each stack junction, so
 * the real recovery is slower still.
-alter @vsettle[pwl] = [ 0 $supply 0.1m $supply 0.11m 0 ]
+alter @vsettle[pwl] = [ 0 $supply 0.1m $supply 0.1001m 0 ]
 tran 10u 10 0 10m
 let error_mv = 1000 * abs(v(xdut.vout) - $final)
 meas tran nopulse_1s_mv find error_mv at=1

@@ -4,7 +4,7 @@ envelope settling after 20 dB steps
 
 * settle pulse at power-up, then 5, 50, 500, 50 and 5 mVpp in whole periods
 * from 5.5 ms on; each level changes at a zero crossing of the tone
-vsettle settle 0 dc {vdd} pwl(0 {vdd} 5m {vdd} 5.01m 0)
+vsettle settle 0 dc {vdd} pwl(0 {vdd} 5m {vdd} 5.0001m 0)
 vfrequency frequency 0 1000
 bphase phase 0 v = v(frequency) * max(time - 5.5m, 0)
 bsignal tone 0 v = 0.9 + sin(2 * pi * v(phase)) * pwl(v(phase),

@@ -3,7 +3,7 @@ supply current at fcode 4
 .include $ROOT/benches/channel.inc
 
 * settle pulse at power-up, input at vref
-vsettle settle 0 dc {vdd} pwl(0 {vdd} 5m {vdd} 5.01m 0)
+vsettle settle 0 dc {vdd} pwl(0 {vdd} 5m {vdd} 5.0001m 0)
 vsignal signal 0 0.9
 
 .control

@@ -3,7 +3,7 @@ sustained tone at f0
 .include $ROOT/benches/channel.inc
 
 * the product's settle pulse, then 0.5 Vpp from the release at zero phase
-vsettle settle 0 dc {vdd} pwl(0 {vdd} 5m {vdd} 5.01m 0)
+vsettle settle 0 dc {vdd} pwl(0 {vdd} 5m {vdd} 5.0001m 0)
 vfrequency frequency 0 1000
 bsignal tone 0 v = 0.9 + 0.25 * sin(2 * pi * v(frequency) * max(time - 5.01m, 0))
 

@@ -9,6 +9,7 @@ import numpy as np
 
 from sinh_bandpass import measure, tester
 from sinh_bandpass.simulation import read_vectors
+from sinh_bandpass.tester import SETTLE_EDGE
 
 VREF = 0.9
 SMALL_VPP = 0.005
@@ -68,7 +69,7 @@ def release(session, supply, f0, path):
     session.command(f"alter vamplitude dc={LARGE_VPP / 2:g}")
     session.command("alter vstart dc=0")
     session.command(f"alter vsettle dc={supply:g}")
-    session.command(f"alter @vsettle[pwl] = [ 0 {supply:g} {falls:g} {supply:g} {falls + 10e-6:g} 0 ]")
+    session.command(f"alter @vsettle[pwl] = [ 0 {supply:g} {falls:g} {supply:g} {falls + SETTLE_EDGE:g} 0 ]")
     session.command(f"tran {step:.9g} {stop:.9g} 0 {step:.9g}")
     session.command(f"wrdata {path} v(out)-v(outref) v(xdut.vout)")
     return falls
@@ -100,7 +101,8 @@ def held_figures(folder, f0):
 
 
 def release_figures(folder, f0, falls):
-    """HD2 and vout's mean over periods 10 to 20 after the release."""
+    """HD2 and vout's mean over periods 10 to 20 after the release, and
+    vout's mean with settle still high, where the trim put it."""
     trace = read_vectors(os.path.join(folder, "release.txt"), ["output", "vout"])
     begin = falls + RELEASE_READ[0] / f0
     end = falls + RELEASE_READ[1] / f0
@@ -109,7 +111,9 @@ def release_figures(folder, f0, falls):
     amplitudes = measure.harmonics(time, output, f0, periods)
     mean = measure.resample(time, trace["vout"][:len(time)], time[-1] - periods / f0, time[-1],
                             256 * periods).mean()
-    return {"release_hd2_pct": 100 * measure.hd2(amplitudes), "release_mv": 1000 * (mean - VREF)}
+    before = measure.resample(trace["time"], trace["vout"], falls / 2, falls, 256).mean()
+    return {"release_hd2_pct": 100 * measure.hd2(amplitudes), "release_mv": 1000 * (mean - VREF),
+            "trimmed_mv": 1000 * (before - VREF)}
 
 
 def main():
@@ -122,6 +126,10 @@ def main():
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
     parser.add_argument("--large-periods", type=int, default=LARGE_PERIODS,
                         help="periods of the large held-state tone, read over its last ten")
+    parser.add_argument("--fcode", type=int, default=4, choices=range(1, 8),
+                        help="frequency code after the trim, which runs at code 4")
+    parser.add_argument("--gh-step", type=int, default=0,
+                        help="steps added to gh_trim after the search, as a later change of code")
     args = parser.parse_args()
     if args.large_periods < LARGE_PERIODS:
         parser.error(f"the large tone needs at least {LARGE_PERIODS} periods")
@@ -147,6 +155,11 @@ def main():
             channel = tester.Channel(session, args.vdd)
             gl_code, gh_code, _, _ = tester.trim(channel)
             progress(f"gl_trim {gl_code}, gh_trim {gh_code}")
+            if args.gh_step:
+                gh_code += args.gh_step
+                channel.write_code("gh", gh_code)
+            for bit in range(3):
+                channel.pin(f"fcode{bit}", args.fcode >> bit & 1)
             session.command(f"option temp={args.temp} reltol={tester.RELTOL}")
 
             # find f0 with the gates released, as every deck does

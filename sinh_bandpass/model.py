@@ -547,7 +547,7 @@ def write_channel(path, root, header, netlist, indices):
     lines = ["compression curve of the channel", f".include {header}", f".include {netlist}"]
     lines += tester.fixture_lines(root, netlist)
     lines += [
-        f"vsettle settle 0 dc {{vdd}} pwl(0 {{vdd}} 5m {{vdd}} 5.01m 0)",
+        f"vsettle settle 0 dc {{vdd}} pwl(0 {{vdd}} 5m {{vdd}} 5.0001m 0)",
         "vamplitude amplitude 0 0.0025",
         "vfrequency frequency 0 1000",
         f"bsignal tone 0 v = {VREF} + v(amplitude) * sin(2 * pi * v(frequency) * max(time - {TONE_START:g}, 0))",

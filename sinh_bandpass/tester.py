@@ -11,6 +11,10 @@ MIDSCALE = 1 << (BITS - 1)
 TOP_CODE = (1 << BITS) - 1
 TRIM_TEMP = 27.0
 SETTLE_PULSE = 5e-3
+# settle falls as from a register; on a 10 us ramp the phase driver's first
+# inverter sits in its linear region for microseconds at 1.62 V and 0 C, and
+# ngspice stopped there with a time step too small in some mismatch samples
+SETTLE_EDGE = 100e-9
 RELEASED_FROM = 9e-3
 RELEASED_TO = 10e-3
 RELTOL = 1e-3
@@ -274,7 +278,7 @@ def write_deck(path, root, header, netlist, nodesets=None, stimulus=("vsignal si
         handle.write(f".include {header}\n.include {netlist}\n")
         handle.write("\n".join(fixture_lines(root, netlist)) + "\n")
         handle.write(f"vsettle settle 0 dc {{vdd}} pwl(0 {{vdd}} {SETTLE_PULSE:g} {{vdd}} "
-                     f"{SETTLE_PULSE + 10e-6:g} 0)\n")
+                     f"{SETTLE_PULSE + SETTLE_EDGE:g} 0)\n")
         handle.write("\n".join(stimulus) + "\n")
         for node, voltage in sorted((nodesets or {}).items()):
             handle.write(f".nodeset v({node})={voltage:.12g}\n")

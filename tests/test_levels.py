@@ -57,6 +57,7 @@ def test_release_figures_read_periods_ten_to_twenty(tmp_path):
     figures = levels.release_figures(str(tmp_path), F0, falls)
     assert figures["release_hd2_pct"] == pytest.approx(0.5, abs=2e-3)
     assert figures["release_mv"] == pytest.approx(0.7, abs=2e-3)
+    assert figures["trimmed_mv"] == pytest.approx(4.0, abs=2e-3)
 
 
 def test_release_figures_fail_on_a_short_trace(tmp_path):
