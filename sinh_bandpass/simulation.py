@@ -59,21 +59,36 @@ def read_vectors(path, names):
     return columns
 
 
-def subcircuit(netlist, name):
-    """Ports and lines (continuations joined) of one subcircuit."""
+def subcircuits(netlist):
+    """Ports and lines (continuations joined) of every subcircuit, by
+    lower-case name; where a name is defined twice, the first one counts."""
     with open(netlist) as handle:
-        text = handle.read()
-    joined = re.sub(r"\n\+", " ", text)
-    ports, body, inside = None, [], False
-    for line in joined.splitlines():
+        text = re.sub(r"\n\+", " ", handle.read())
+    cells, name = {}, None
+    for line in text.splitlines():
         words = line.split()
         if not words:
             continue
-        if words[0].lower() == ".subckt" and words[1].lower() == name:
-            ports = [word for word in words[2:] if "=" not in word]
-            inside = True
-        elif inside and words[0].lower().startswith(".ends"):
-            return ports, body
-        elif inside:
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None or len(words) < 2:
+                raise SimulationError(f"{netlist}: a subcircuit opens inside {name} or has no name")
+            name, ports, body = words[1].lower(), [word for word in words[2:] if "=" not in word], []
+        elif keyword.startswith(".ends"):
+            if name is None:
+                raise SimulationError(f"{netlist}: {line.strip()} closes no subcircuit")
+            cells.setdefault(name, (ports, body))
+            name = None
+        elif name is not None:
             body.append(line)
-    raise SimulationError(f"{netlist} has no subcircuit {name}")
+    if name is not None:
+        raise SimulationError(f"{netlist}: subcircuit {name} is not closed")
+    return cells
+
+
+def subcircuit(netlist, name):
+    """Ports and lines (continuations joined) of one subcircuit."""
+    cells = subcircuits(netlist)
+    if name.lower() not in cells:
+        raise SimulationError(f"{netlist} has no subcircuit {name}")
+    return cells[name.lower()]

@@ -30,6 +30,21 @@ def test_unterminated_subcircuit_fails(tmp_path):
         simulation.subcircuit(str(netlist), "core")
 
 
+@pytest.mark.parametrize("text", [".subckt core a b\n.subckt inner c\n.ends\n.ends\n",
+                                  ".subckt core a b\n.ends\n.ends\n"])
+def test_nested_or_stray_subcircuit_lines_fail(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(simulation.SimulationError):
+        simulation.subcircuits(str(netlist))
+
+
+def test_the_first_of_two_definitions_counts(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt Unit a b\nR1 a b 1k\n.ends\n.subckt unit a b\nR1 a b 2k\n.ends\n")
+    assert simulation.subcircuit(str(netlist), "unit") == (["a", "b"], ["R1 a b 1k"])
+
+
 def test_printed_takes_the_one_value():
     assert simulation.printed(["gain = 2.5e-3", "other = 1"], "gain") == 2.5e-3
 

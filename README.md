@@ -31,7 +31,7 @@ The sinh block bench shows the two halves at each corner: each half's source slo
 
 ## Gate hold
 
-A floating gate's reset switch must not feed it charge while settle is low, or the gate walks off for as long as a tone lasts. Each gate's switch (gate_switch) is three nfets of W 0.42 L 0.5 in series, all on settle: MA from the gate to a hold node with its body on the gate, MC from the hold node to a middle node with its body on the hold node, and MB from the middle node to the input node with its body on the input node, each body in its own p-well in a deep nwell. The middle node still charges to the peak of the input's swing through MB, but what it leaks goes into the hold node, and the only switch junction on the gate, MA's, faces the hold node. While settle is low the hold node sits where the gate sits:
+A floating gate's reset switch must not feed it charge while settle is low, or the gate walks off for as long as a tone lasts. Each gate's switch (gate_switch) is three nfets of W 0.42 L 0.5 in series, all on settle: MA from the gate to a hold node with its body on the hold node, MC from the hold node to a middle node with its body on the hold node, and MB from the middle node to the input node with its body on the input node, each body in its own p-well in a deep nwell. The middle node still charges to the peak of the input's swing through MB, but what it leaks goes into the hold node, and the only switch junction on the gate, MA's, faces the hold node. While settle is low the hold node sits where the gate sits:
 
 | gate | hold node | why |
 |---|---|---|
@@ -40,7 +40,27 @@ A floating gate's reset switch must not feed it charge while settle is low, or t
 
 MA's junction conducts about as much as a stack, so what is left across it still moves the gate. G_H's stacks are therefore two units of W 8 (pseudo_res_wide) instead of three of W 0.42, twelve times the conductance, which brings the junction to stack ratio down from about 7 to between 0.6 and 1.2 while G_H's attenuator corner stays under 10 Hz at ff_hot. Both G_H gates carry the same switch and the same hold network, so the charge that their switches inject at the release matches and G_H's loop sees none of it.
 
-The hold bench (`python3 -m sinh_bandpass.hold`) gives the sustained-tone figure, a row of the project's own (hold_shift_mv, at most 1 mV). It runs the channel from the held state with a 0.5 Vpp tone at f0 and records every gate, hold node and stack node. For each gate it replays the gate's and the hold node's waveforms across MA alone, a million times slower and with gmin at 1e-21 S, so that only MA's junction current is left, with the gate's DC offset from its hold node taken as the node's trimmed offset. The stack's resistance is each unit's DC curve averaged over the swing that the unit carries under the tone. Each gate's residual current times its stack's resistance lifts the gate, G_H's loop turns that into vout one for one, and G_L's lift reaches vout through G_H, by the ratio that one gl_trim step shows. Figures from the sign-off run (extracted core):
+The hold bench (`python3 -m sinh_bandpass.hold`) gives the sustained-tone figure, a row of the project's own (hold_shift_mv, at most 1 mV). It runs the channel from the held state with a 0.5 Vpp tone at f0 and records every gate, hold node and stack node. It then finds in the netlist that it is given (the extracted core, or the schematic with `--schematic`) every junction that can lift a gate:
+
+- device junctions on the gate, which are each fet diffusion on the gate in a body on another net and each diffusion on another net in a body on the gate, sized by the netlist's ad, as, pd and ps (here MA's gate-side n+ in the hold node's p-well),
+- wells on the gate and on every inner node of its stack, which are the nwell of each pfet with its body there, to the substrate (ps2nw), and the p-well pocket of each nfet, to the deep nwell on vdd (pw2dn),
+- on G_H, the junctions and wells of the hold node (MA's and MC's pockets and the nwell of the hold pseudo-resistor's pfet on the hold node).
+
+The stack units' own devices are not counted as junctions, because their conduction is the stack's resistance. Magic's capacitance-only extraction leaves the wells out, so their areas and perimeters are typed in the bench as drawn in layout/core.tcl, and tests/test_hold.py checks them against build/layout/core.gds. Which net each well sits on follows from the bodies in the netlist, and the bench stops where the two disagree.
+
+Each junction is replayed alone with the kit's device and diode models, a million times slower and with gmin at 1e-21 S, so that only its quasi-static current is left. Its nets carry their waveforms from the channel run, with every stack node's DC taken as its input node's trimmed offset and the hold node's as vref. A current into a stack node lifts the gate by that current times the stack's resistance from that node to the input node, and each unit's resistance is its DC curve averaged over the swing that the unit carries. A leakage into G_H's hold node moves it by the current times the resistance of the hold pseudo-resistor at its swing, and MA is replayed once more with that offset to give the pull on the gate. G_L's hold nodes sit on vref through the switched-on pfet, so no offset is counted there. The lift is a first-order figure from each unit's small-signal resistance, so it overstates lifts of more than a few tens of millivolts, where the units conduct more. G_H's loop turns each gate's lift into vout one for one, and G_L's lift reaches vout through G_H, by the ratio that one gl_trim step shows. The bench prints these figures for each gate (gh_p, gh_n, gl_p and gl_n):
+
+| figure | meaning |
+|---|---|
+| {gate}_device_mv | lift from the device junctions on the gate |
+| {gate}_well_mv | lift from the wells on the gate |
+| {gate}_inner_mv | lift from the junctions and wells on the stack's inner nodes |
+| {gate}_hold_mv | lift from MA's pull by the hold node's offset (G_H only) |
+| {gate}_gate_mv | the gate's whole lift |
+| {gate}_vout_mv | the gate's share of vout's shift |
+| shift_mv | vout's shift from all four gates (hold_shift_mv) |
+
+The currents behind each part are printed as {gate}_device_fa, {gate}_well_fa, {gate}_inner_fa and {gate}_pull_fa, and for G_H the hold node's leakage, drive resistance and offset as {gate}_hold_fa, {gate}_hold_ohm and {gate}_hold_offset_mv. The level of MC's floating middle node is taken from the channel run, where gmin sets it, so its share of the hold node's leakage is approximate. Figures from the sign-off run of the earlier bench, which counted MA's junction alone (extracted core):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
