@@ -36,10 +36,10 @@ let fcode1_offset_mv = 1000 * abs(fcode1_mean - 0.9)
 echo "fcode1_offset_mv = $&fcode1_offset_mv"
 
 * the same at fcode 1 with vx starting on vdd; reset reloads the circuit,
-* so the trim is searched again
+* so the codes that the search left in gl and gh are written again
 alterparam vx_start=$supply
 reset
-.include $ROOT/benches/trim.ctl
+.include $ROOT/benches/codes.ctl
 alter vfcode2 dc=0
 alter vfcode0 dc=$supply
 tran 10u 40m 0 10u
@@ -49,7 +49,7 @@ let fcode1_offset_mv = 1000 * abs(fcode1_high_mean - 0.9)
 echo "fcode1_offset_mv = $&fcode1_offset_mv"
 alterparam vx_start=0
 reset
-.include $ROOT/benches/trim.ctl
+.include $ROOT/benches/codes.ctl
 
 * the same start at fcode 4 with settle released after 0.1 ms; the gates
 * then settle through the pseudo-resistors alone, so the run reports the

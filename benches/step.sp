@@ -22,7 +22,7 @@ set num_threads=1
 alter vfrequency dc=$&f0_hz
 
 * run the level sequence
-let step = 1 / f0_hz / 128
+let step = 1 / f0_hz / 96
 let stop = 5.5m + 87 / f0_hz
 tran $&step $&stop 0 $&step
 let output = v(out) - v(outref)

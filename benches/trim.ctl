@@ -85,4 +85,6 @@ let gl_code = (@vgl0[dc] + 2 * @vgl1[dc] + 4 * @vgl2[dc] + 8 * @vgl3[dc] + 16 * 
 let gh_code = (@vgh0[dc] + 2 * @vgh1[dc] + 4 * @vgh2[dc] + 8 * @vgh3[dc] + 16 * @vgh4[dc]) / $supply
 echo "gl_code = $&gl_code"
 echo "gh_code = $&gh_code"
+set gl = "$&gl_code"
+set gh = "$&gh_code"
 option temp=$corner_temp
