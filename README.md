@@ -44,23 +44,25 @@ The hold bench (`python3 -m sinh_bandpass.hold`) gives the sustained-tone figure
 
 - device junctions on the gate, which are each fet diffusion on the gate in a body on another net and each diffusion on another net in a body on the gate, sized by the netlist's ad, as, pd and ps (here MA's gate-side n+ in the hold node's p-well),
 - wells on the gate and on every inner node of its stack, which are the nwell of each pfet with its body there, to the substrate (ps2nw), and the p-well pocket of each nfet, to the deep nwell on vdd (pw2dn),
-- on G_H, the junctions and wells of the hold node (MA's and MC's pockets and the nwell of the hold pseudo-resistor's pfet on the hold node).
+- on G_H, the junctions and wells of the hold node, where the stack ends (MA's and MC's pockets, the nwell of the short pseudo-resistor's pfet on the hold node and the nwell of the stack end's pfet).
 
-The stack units' own devices are not counted as junctions, because their conduction is the stack's resistance. Magic's capacitance-only extraction leaves the wells out, so their areas and perimeters are typed in the bench as drawn in layout/core.tcl, and tests/test_hold.py checks them against build/layout/core.gds. Which net each well sits on follows from the bodies in the netlist, and the bench stops where the two disagree.
+The units' own devices (the stacks' and G_H's short pseudo-resistors') are not counted as junctions, because their conduction is the resistance of the gate's DC path. Magic's capacitance-only extraction leaves the wells out, so their areas and perimeters are typed in the bench as drawn in layout/core.tcl, and tests/test_hold.py checks them against build/layout/core.gds. Which net each well sits on follows from the bodies in the netlist, and the bench stops where the two disagree.
 
-Each junction is replayed alone with the kit's device and diode models, a million times slower and with gmin at 1e-21 S, so that only its quasi-static current is left. Its nets carry their waveforms from the channel run, with every stack node's DC taken as its input node's trimmed offset and the hold node's as vref. A current into a stack node lifts the gate by that current times the stack's resistance from that node to the input node, and each unit's resistance is its DC curve averaged over the swing that the unit carries. A leakage into G_H's hold node moves it by the current times the resistance of the hold pseudo-resistor at its swing, and MA is replayed once more with that offset to give the pull on the gate. G_L's hold nodes sit on vref through the switched-on pfet, so no offset is counted there. The lift is a first-order figure from each unit's small-signal resistance, so it overstates lifts of more than a few tens of millivolts, where the units conduct more. G_H's loop turns each gate's lift into vout one for one, and G_L's lift reaches vout through G_H, by the ratio that one gl_trim step shows. The bench prints these figures for each gate (gh_p, gh_n, gl_p and gl_n):
+Each junction is replayed alone with the kit's device and diode models, a million times slower and with gmin at 1e-21 S, so that only its quasi-static current is left. Its nets carry their waveforms from the channel run. The DC of every node on a gate's DC path is taken as the trimmed offset of the gate's input node, and that of G_L's hold nodes as vref.
+
+The gate's DC path is a ladder that ends on its input node. On G_L it is the stack. On G_H it runs through the two stack units to the hold node and then through the short pseudo-resistor to the input node, so on the - side only the short pseudo-resistor carries vout's swing. A current into a node of the ladder lifts the gate by that current times the ladder's resistance from that node to the input node. Each unit's resistance, the short pseudo-resistor's included, is its own DC curve averaged over the swing that the unit carries. MA's junction lies across the stack from the gate to the hold node, so its current leaves the ladder at one end and enters it at the other, and it lifts the gate through the stack alone. The junction's conductance in parallel with the stack is left out, which overstates the lift. G_L's hold nodes sit on vref through the switched-on pfet, so no offset is counted there. The lift is a first-order figure from each unit's small-signal resistance, so it overstates lifts of more than a few tens of millivolts, where the units conduct more. G_H's loop turns each gate's lift into vout one for one, and G_L's lift reaches vout through G_H, by the ratio that one gl_trim step shows. The bench prints these figures for each gate (gh_p, gh_n, gl_p and gl_n):
 
 | figure | meaning |
 |---|---|
 | {gate}_device_mv | lift from the device junctions on the gate |
 | {gate}_well_mv | lift from the wells on the gate |
 | {gate}_inner_mv | lift from the junctions and wells on the stack's inner nodes |
-| {gate}_hold_mv | lift from MA's pull by the hold node's offset (G_H only) |
+| {gate}_hold_mv | lift from the junctions and wells on the hold node (G_H only) |
 | {gate}_gate_mv | the gate's whole lift |
 | {gate}_vout_mv | the gate's share of vout's shift |
 | shift_mv | vout's shift from all four gates (hold_shift_mv) |
 
-The currents behind each part are printed as {gate}_device_fa, {gate}_well_fa, {gate}_inner_fa and {gate}_pull_fa, and for G_H the hold node's leakage, drive resistance and offset as {gate}_hold_fa, {gate}_hold_ohm and {gate}_hold_offset_mv. The level of MC's floating middle node is taken from the channel run, where gmin sets it, so its share of the hold node's leakage is approximate. Figures from the sign-off run of the earlier bench, which counted MA's junction alone (extracted core):
+The currents behind each part are printed as {gate}_device_fa, {gate}_well_fa, {gate}_inner_fa and, for G_H, {gate}_hold_fa. For G_H the bench also prints the short pseudo-resistor's resistance at its swing as {gate}_hold_ohm and the hold node's offset from its input node as {gate}_hold_offset_mv. Each unit's resistance and every junction's current are printed as the bench runs. The level of MC's floating middle node is taken from the channel run, where gmin sets it, so its share of the hold node's leakage is approximate. Figures from the sign-off run of the earlier bench, which counted MA's junction alone (extracted core):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
