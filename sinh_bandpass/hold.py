@@ -34,7 +34,7 @@ PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 PS2NW = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 GH_UNIT_NWELL = (PS2NW, 29.1264, 25.6)      # one W 8 pfet of pseudo_res_wide
 GH_POCKET = (PW2DN, 5.4366, 9.34)           # a gate switch nfet's p-well
-GH_HOLD_NWELL = (PS2NW, 4.7686, 8.74)       # the short pseudo-resistor's pfet on the hold node
+GH_HOLD_NWELL = (PS2NW, 4.9946, 8.94)       # the short pseudo-resistor's pfet on the hold node
 GL_END_NWELL = (PS2NW, 3.948, 7.96)         # the stack's gate end, one pfet
 GL_INNER_NWELL = (PS2NW, 6.0724, 10.22)     # an inner stack node, one pfet of each unit
 # the wells on each gate, on each inner node of its stack, and on G_H's hold
