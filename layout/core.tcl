@@ -693,7 +693,7 @@ proc draw_gh_block {} {
     apply $make gh_block_pcas sky130_fd_pr__pfet_01v8 {w 4 l 0.5 nf 2 guard 1 botc 0 viagate 0}
     apply $make gh_block_plong sky130_fd_pr__pfet_01v8 {w 0.42 l 20 nf 1 guard 1 botc 0 viagate 0}
     apply $make gh_block_pwide sky130_fd_pr__pfet_01v8 {w 8 l 1 nf 1 guard 1 botc 0 viagate 0}
-    apply $make gh_block_pq sky130_fd_pr__pfet_01v8 {w 0.42 l 0.25 nf 1 guard 1 botc 0 viagate 0}
+    apply $make gh_block_pq sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 guard 1 botc 0 viagate 0}
     apply $make gh_block_sw sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 nf 1 guard 1 topc 0 viagate 0}
 
     foreach s {0 1} side {p n} {
@@ -785,11 +785,11 @@ proc draw_gh_block {} {
             }
         }
 
-        # join the stack nodes, the far end to the hold node
+        # join the stack nodes
         apply $rect m1 2.51 10.3 5.75 10.56 $s
         apply $rect m1 6.81 3.0 10.05 3.26 $s
         apply $rect m1 11.11 10.3 14.35 10.56 $s
-        apply $rect m1 15.41 10.3 18.915 10.56 $s
+        apply $rect m1 15.41 3.0 20.15 3.26 $s
 
         # lift the gate end to the top-plate strap
         apply $rect m1 1.205 10.5 1.465 13.32 $s
@@ -845,20 +845,19 @@ proc draw_gh_block {} {
         apply $rect m3 43.74 7.24 44.14 53.27 $s
         apply $rect via3 43.78 52.9 44.1 53.22 $s
 
-        # place the hold pseudo-resistor to the input node
-        # MQPA sits in its own n-well on the hold node, MQPB in one on the input node.
+        # place the hold pseudo-resistor to vref
+        # MQPA sits in its own n-well on the hold node, MQPB in one on vref.
         apply $place gh_block_q${side}_a gh_block_pq 18.52 9.5 $s
-        apply $place gh_block_q${side}_b gh_block_pq 22.0 9.5 $s
+        apply $place gh_block_q${side}_b gh_block_pq 21.9 9.5 $s
         apply $rect li 19.27 9.68 19.44 10.3 $s
-        apply $rect li 19.76 10.6 19.98 11.065 $s
-        apply $rect li 22.75 10.6 22.97 11.065 $s
-        apply $rect li 23.29 9.68 23.46 10.3 $s
-        apply $rect m1 19.78 10.26 22.95 10.5 $s
+        apply $rect li 19.71 10.6 19.88 11.065 $s
+        apply $rect li 22.65 10.6 22.82 11.065 $s
+        apply $rect li 23.09 9.68 23.26 10.3 $s
+        apply $rect m1 19.68 10.26 22.85 10.5 $s
 
-        # drop MQPB's source to the input line
+        # run vref up from its pin
         apply $rect mcon 22.915 9.68 23.085 9.85 $s
-        apply $rect m1 22.85 7.7 23.15 9.9 $s
-        apply $rect via1 22.87 7.77 23.13 8.03 $s
+        apply $rect m1 22.85 1.0 23.15 9.9 $s
 
         # carry the hold node across on metal4
         apply $rect via3 43.78 11.6 44.1 11.92 $s
@@ -1147,8 +1146,8 @@ proc draw_gh_block {} {
     apply $rect via1 62.77 19.99 63.03 20.25
 
     # draw pins
-    foreach {name x w} {inp 20.0 1  out 26.275 1  trimp 30.3 1  ibias 36.275 1
-                        settle_gh 45.27 1  settle 47.0 1  vdd 57.0 2  vss 62.9 2  trimn 67.4 1  inn 74.0 1} {
+    foreach {name x w} {inp 20.0 1  vref 23.0 1  out 26.275 1  trimp 30.3 1  ibias 36.275 1
+                        settle_gh 45.27 1  settle 47.0 1  vdd 57.0 2  vss 62.9 2  trimn 67.4 1  vref 71.0 1  inn 74.0 1} {
         set x1 [expr {$x - $w / 2.0}]
         set x2 [expr {$x + $w / 2.0}]
         apply $rect m2 $x1 0 $x2 2.0
@@ -1692,9 +1691,9 @@ proc draw_core {} {
     set pins {
         gl_block {vx 0.5 1.0  vout 143.5 1.0  vout 128.8 1.0  ib_gl 10.645 1.0  settle 5.5 1.0
                   vref 8.8 1.0  trim_gl_p 76.0 1.0  trim_gl_n 84.58 1.0  vdd 137.0 2.0  vss 42.015 2.0}
-        gh_block {vref 20.0 1.0  vx 26.275 1.0  trim_gh_p 30.3 1.0  ib_gh 36.275 1.0
+        gh_block {vref 20.0 1.0  vref 23.0 1.0  vx 26.275 1.0  trim_gh_p 30.3 1.0  ib_gh 36.275 1.0
                   settle_gh 45.27 1.0  settle 47.0 1.0  vdd 57.0 2.0  vss 62.9 2.0  trim_gh_n 67.4 1.0
-                  vout 74.0 1.0}
+                  vref 71.0 1.0  vout 74.0 1.0}
         sinh_block {vref -7.2 1.0  vout -5.6 1.0  vss 86.1 2.0  ib_sinh 117.2 1.0  vdd 130.08 2.0}
     }
 

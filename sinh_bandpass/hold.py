@@ -34,13 +34,13 @@ PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 PS2NW = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 GH_UNIT_NWELL = (PS2NW, 29.1264, 25.6)      # one W 8 pfet of pseudo_res_wide
 GH_POCKET = (PW2DN, 5.4366, 9.34)           # a gate switch nfet's p-well
-GH_HOLD_NWELL = (PS2NW, 4.9946, 8.94)       # the short pseudo-resistor's pfet on the hold node
+GH_HOLD_NWELL = (PS2NW, 4.7686, 8.74)       # the hold pseudo-resistor's pfet on the hold node
 GL_END_NWELL = (PS2NW, 3.948, 7.96)         # the stack's gate end, one pfet
 GL_INNER_NWELL = (PS2NW, 6.0724, 10.22)     # an inner stack node, one pfet of each unit
-# the wells on each gate, on each inner node of its stack, and on G_H's hold
-# node, where the stack ends
+# the wells on each gate, on each inner node of its stack, and on its hold node
+# where a pseudo-resistor drives that node
 GH_WELLS = {"gate": [GH_UNIT_NWELL], "inner": [GH_UNIT_NWELL, GH_UNIT_NWELL],
-            "hold": [GH_POCKET, GH_POCKET, GH_HOLD_NWELL, GH_UNIT_NWELL]}
+            "hold": [GH_POCKET, GH_POCKET, GH_HOLD_NWELL]}
 # G_L's hold nodes sit on vref through the switched-on pfet MH, whose
 # on-resistance turns their leakage (about 1e-13 A at ff_hot) into far less
 # than a microvolt, so no hold offset is counted there.
@@ -49,15 +49,16 @@ GL_WELLS = {"gate": [GL_END_NWELL], "inner": [GL_INNER_NWELL]}
 WELL_NODES = {PW2DN: ("node", "vdd"), PS2NW: ("vss", "node")}
 WELL_BODY = {PW2DN: "n", PS2NW: "p"}
 
-# each floating gate: its hold node, its ladder from the gate to its input
-# node and the wells. G_H's ladder runs through the hold node and its short
-# pseudo-resistor.
+# each floating gate: its hold node, its input node, its stack from the gate
+# to the input node, the stack's unit and the wells
 GATES = {
-    "gh_p": ("xgh.holdp", ["xgh.gp", "xgh.rp1", "xgh.holdp", "vref"], GH_WELLS),
-    "gh_n": ("xgh.holdn", ["xgh.gn", "xgh.rn1", "xgh.holdn", "vout"], GH_WELLS),
-    "gl_p": ("xgl.holdp", ["xgl.gp", "xgl.rp1", "xgl.rp2", "xgl.rp3", "xgl.rp4", "xgl.rp5", "vx"], GL_WELLS),
-    "gl_n": ("xgl.holdn", ["xgl.gn", "xgl.rn1", "xgl.rn2", "vout"], GL_WELLS),
+    "gh_p": ("xgh.gp", "xgh.holdp", "vref", ["xgh.gp", "xgh.rp1", "vref"], "pseudo_res_wide", GH_WELLS),
+    "gh_n": ("xgh.gn", "xgh.holdn", "vout", ["xgh.gn", "xgh.rn1", "vout"], "pseudo_res_wide", GH_WELLS),
+    "gl_p": ("xgl.gp", "xgl.holdp", "vx",
+             ["xgl.gp", "xgl.rp1", "xgl.rp2", "xgl.rp3", "xgl.rp4", "xgl.rp5", "vx"], "pseudo_res", GL_WELLS),
+    "gl_n": ("xgl.gn", "xgl.holdn", "vout", ["xgl.gn", "xgl.rn1", "xgl.rn2", "vout"], "pseudo_res", GL_WELLS),
 }
+HOLD_DRIVE_END = "vref"
 # nets held constant while settle is low
 CONSTANT = {"vdd": "vdd", "vss": "0", "0": "0", "vref": f"{VREF}", "settle": "0", "settle_gh": "0"}
 
@@ -178,7 +179,7 @@ def on_nets(devices):
 
 
 def unit_devices(on, first, second):
-    """The devices of the unit between two ladder nodes: every device on an
+    """The devices of the unit between two stack nodes: every device on an
     inner net whose devices sit on nothing but the two nodes and that net,
     one of them on each node."""
     found = []
@@ -189,7 +190,7 @@ def unit_devices(on, first, second):
                 and any(second in device.nets for device in group)):
             found += group
     if not found:
-        raise HoldError(f"no ladder unit between {first} and {second} in the netlist")
+        raise HoldError(f"no stack unit between {first} and {second} in the netlist")
     return found
 
 
@@ -240,21 +241,24 @@ def well_junctions(on, node, wells, group):
     return junctions
 
 
-def counted_junctions(devices, ladder, hold, wells):
-    """Every junction that lifts a gate: on the gate and on each inner node
-    of its ladder, the hold node among them on G_H; with each unit's devices."""
+def counted_junctions(devices, stack, hold, wells):
+    """Every junction that lifts a gate: on the gate, on each inner node of
+    its stack and, where the wells name the hold node's, on the hold node;
+    with the devices that drive the hold node from vref."""
     on = on_nets(devices)
-    if ladder[0] not in on:
-        raise HoldError(f"the netlist has no net {ladder[0]}")
-    units = [unit_devices(on, first, second) for first, second in zip(ladder, ladder[1:])]
-    nodes = [(ladder[0], "device", "well", wells["gate"])]
-    for net in ladder[1:-1]:
-        group = "hold" if net == hold else "inner"
-        nodes.append((net, group, group, wells[group]))
-    # The units' own diffusions are the ladder's conduction, so the first
-    # unit's junction on the gate counts once, in the unit's resistance.
+    if stack[0] not in on:
+        raise HoldError(f"the netlist has no net {stack[0]}")
+    own = [device for first, second in zip(stack, stack[1:]) for device in unit_devices(on, first, second)]
+    nodes = [(stack[0], "device", "well", wells["gate"])]
+    nodes += [(net, "inner", "inner", wells["inner"]) for net in stack[1:-1]]
+    drive = []
+    if "hold" in wells:
+        drive = unit_devices(on, hold, HOLD_DRIVE_END)
+        nodes.append((hold, "hold", "hold", wells["hold"]))
+    # The units' own diffusions are the stack's conduction, so the first
+    # unit's junction on the gate counts once, in the stack's resistance.
     # Their nwells' junctions to the substrate count as wells.
-    skipped = {id(device) for unit in units for device in unit}
+    skipped = {id(device) for device in own + drive}
 
     junctions = []
     for net, device_group, well_group, net_wells in nodes:
@@ -262,8 +266,8 @@ def counted_junctions(devices, ladder, hold, wells):
                       if id(device) not in skipped and faces(device, net)]
         junctions += well_junctions(on, net, net_wells, well_group)
     if not any(junction.group == "device" for junction in junctions):
-        raise HoldError(f"no device junction on {ladder[0]}: its switch's gate side must sit there")
-    return junctions, units
+        raise HoldError(f"no device junction on {stack[0]}: its switch's gate side must sit there")
+    return junctions, drive
 
 
 def ladder_lift(currents, resistances):
@@ -272,17 +276,9 @@ def ladder_lift(currents, resistances):
     node k + 1, node 0 the gate. Each current flows to the driven end through
     the part of the ladder below its node."""
     if len(currents) != len(resistances):
-        raise HoldError(f"{len(currents)} node currents for {len(resistances)} ladder units")
+        raise HoldError(f"{len(currents)} node currents for {len(resistances)} stack units")
     below = np.cumsum(resistances[::-1])[::-1]
     return float(np.dot(currents, below))
-
-
-def group_lifts(junctions, currents, ladder, resistances):
-    """Each group's lift of the gate, from its currents into the ladder's nodes."""
-    return {group: ladder_lift([sum(current for junction, current in zip(junctions, currents)
-                                    if junction.group == group and junction.node == net)
-                                for net in ladder[:-1]], resistances)
-            for group in dict.fromkeys(junction.group for junction in junctions)}
 
 
 def write_channel(path, root, header, netlist, columns):
@@ -405,13 +401,13 @@ def replay(folder, name, header, time, entries):
     return [printed(lines, f"junction{index}") for index in range(len(entries))]
 
 
-def write_unit(path, header, name, body):
+def write_unit(path, header, name, ports, body):
     """One unit's current over its voltage, as a slow ramp from zero outwards
     each way. A DC sweep leaves a saturated unit's middle node to gmin
     stepping and the transient fallback at 0 C, while the ramp carries it
     along; at 45 uV/s its capacitive current stays below 1e-18 A."""
     span = UNIT_SWEEP_V / RAMP_V_PER_S
-    lines = ["ladder unit", f".include {header}", f".subckt {name} a b"] + list(body)
+    lines = ["stack unit", f".include {header}", f".subckt {name} {' '.join(ports)}"] + body
     lines += [".ends", f".option gmin={JUNCTION_GMIN:g} abstol={JUNCTION_GMIN:g}",
               f"va a 0 pwl(0 {VREF} {span:g} {VREF - UNIT_SWEEP_V:g})", f"vb b 0 {VREF}",
               f"xunit a b {name}", ".control", "set num_threads=1",
@@ -425,10 +421,10 @@ def write_unit(path, header, name, body):
         handle.write("\n".join(lines) + "\n")
 
 
-def unit_curve(folder, header, name, body):
+def unit_curve(folder, header, name, ports, body):
     """The unit's DC current over its voltage."""
-    deck = os.path.join(folder, f"{name}.sp")
-    write_unit(deck, header, name, body)
+    deck = os.path.join(folder, f"unit_{name}.sp")
+    write_unit(deck, header, name, ports, body)
     simulate(deck, folder)
     low = measure.read_columns(os.path.join(folder, f"{name}_low.txt"), 4)[::-1]
     high = measure.read_columns(os.path.join(folder, f"{name}_high.txt"), 4)[1:]
@@ -439,39 +435,35 @@ def unit_curve(folder, header, name, body):
     return voltage, current
 
 
-def unit_body(devices, top, bottom):
-    """A unit's devices as the lines of a subcircuit from a (top) to b
-    (bottom), its inner nets numbered in turn, so that like units read alike."""
-    nets = {top: "a", bottom: "b"}
+def drive_body(drive, hold):
+    """The hold node's drive as the lines of a unit from a (hold) to b (vref)."""
+    ports = {hold: "a", HOLD_DRIVE_END: "b"}
     lines = []
-    for index, device in enumerate(devices):
-        for net in device.nets:
-            nets.setdefault(net, f"n{len(nets)}")
+    for index, device in enumerate(drive):
+        nets = [ports.get(net, "n_" + re.sub(r"\W", "_", net)) for net in device.nets]
         params = " ".join(f"{key}={number(device.params, key):.6g}" for key in device.params)
-        lines.append(f"x{index} {' '.join(nets[net] for net in device.nets)} {device.model} {params}")
-    return tuple(lines)
+        lines.append(f"x{index} {' '.join(nets)} {device.model} {params}")
+    return lines
 
 
-def unit_resistances(waves, ladder, curves):
-    """Resistance that a small DC current meets in each unit of a ladder that
-    carries the tone, each with its own DC curve: the unit's DC current
-    averaged over its own swing, stepped by 20 mV either way. The curve's
-    currents carry about 1e-17 A of rounding, and the step and the average
-    over the swing take it below a W 0.42 unit's 2e-16 S at 0 C."""
-    if len(curves) != len(ladder) - 1:
-        raise HoldError(f"{len(curves)} unit curves for a ladder of {len(ladder) - 1} units")
+def unit_resistances(waves, stack, curve):
+    """Resistance that a small DC current meets in each unit of a stack that
+    carries the tone: the unit's DC current averaged over its own swing,
+    stepped by 20 mV either way. The curve's currents carry about 1e-17 A of
+    rounding, and the step and the average over the swing take it below a
+    W 0.42 unit's 2e-16 S at 0 C."""
+    voltage, current = curve
     step = 0.02
     resistances = []
-    for top, bottom, (voltage, current) in zip(ladder, ladder[1:], curves):
+    for top, bottom in zip(stack, stack[1:]):
         swing = waves[top] - waves[bottom]
         swing = swing - swing.mean()
         if np.max(np.abs(swing)) + step > voltage[-1]:
-            raise HoldError(f"the unit from {top} to {bottom} swings beyond its sweep")
+            raise HoldError("a stack unit swings beyond the unit's sweep")
         conductance = (np.mean(np.interp(swing + step, voltage, current))
                        - np.mean(np.interp(swing - step, voltage, current))) / (2 * step)
         if conductance <= 0:
-            raise HoldError(f"the unit from {top} to {bottom} shows no conductance under its swing "
-                            f"({conductance:g} S)")
+            raise HoldError(f"a stack unit shows no conductance under its swing ({conductance:g} S)")
         resistances.append(1 / conductance)
     return resistances
 
@@ -498,13 +490,15 @@ def main():
     # find every junction on each gate and the nets that they face
     ports, core = subcircuit(args.netlist, "core")
     extracted = not any(line.split()[-1].lower() == "ota_gh" for line in core)
-    gates = {key: (core_name(hold, extracted), [core_name(net, extracted) for net in ladder], wells)
-             for key, (hold, ladder, wells) in GATES.items()}
+    gates = {key: (core_name(gate, extracted), core_name(hold, extracted), node,
+                   [core_name(net, extracted) for net in stack], unit, wells)
+             for key, (gate, hold, node, stack, unit, wells) in GATES.items()}
     devices = core_devices(args.netlist)
-    counted = {key: counted_junctions(devices, ladder, hold, wells) for key, (hold, ladder, wells) in gates.items()}
+    counted = {key: counted_junctions(devices, stack, hold, wells)
+               for key, (_, hold, _, stack, _, wells) in gates.items()}
     nodes = {"vout", "vx", "vref"}
-    for hold, ladder, _ in gates.values():
-        nodes.update([hold] + ladder)
+    for _, hold, _, stack, _, _ in gates.values():
+        nodes.update([hold] + stack)
     far = {net for junctions, _ in counted.values() for junction in junctions for net in junction.nets}
     far -= nodes | set(CONSTANT)
     driven = far & {port.lower() for port in ports}
@@ -532,32 +526,58 @@ def main():
 
     curves = {}
     shifts = []
-    for key, (hold, ladder, _) in gates.items():
-        junctions, units = counted[key]
-        gate, node = ladder[0], ladder[-1]
+    for key, (gate, hold, node, stack, unit, wells) in gates.items():
+        junctions, drive = counted[key]
+        figures = {}
 
-        # every ladder node with its swing and, in DC, its input node's
-        # trimmed offset from vref; G_L's hold node with its swing on vref
-        faced = {**waves, **CONSTANT, hold: waves[hold] - waves[hold].mean() + VREF}
-        faced.update({net: waves[net] - waves[net].mean() + VREF + trimmed[node] for net in ladder[:-1]})
+        # every stack node with its swing and, in DC, the node's trimmed
+        # offset from vref; the hold node with its swing on vref
+        stack_waves = {net: waves[net] - waves[net].mean() + VREF + trimmed[node] for net in stack[:-1]}
+        hold_wave = waves[hold] - waves[hold].mean() + VREF
+        faced = {**waves, **CONSTANT, **stack_waves, hold: hold_wave}
+        if unit not in curves:
+            curves[unit] = unit_curve(args.folder, args.header, unit, *subcircuit(args.netlist, unit))
+        resistances = unit_resistances(waves, stack, curves[unit])
+        stack_ohm = sum(resistances)
 
-        # each unit's resistance at the swing it carries, from its own DC curve
-        bodies = [unit_body(unit, top, bottom) for top, bottom, unit in zip(ladder, ladder[1:], units)]
-        for body in bodies:
-            if body not in curves:
-                curves[body] = unit_curve(args.folder, args.header, f"unit{len(curves)}", body)
-        resistances = unit_resistances(waves, ladder, [curves[body] for body in bodies])
-        for top, bottom, resistance in zip(ladder, ladder[1:], resistances):
-            print(f"hold: {key} unit from {top} to {bottom}: {resistance:.3e} ohm at its swing", flush=True)
+        # the hold node's leakage, and the offset that it leaves across its drive
+        offset = 0.0
+        if drive:
+            on_hold = [junction for junction in junctions if junction.group == "hold"]
+            currents = replay(args.folder, f"hold_{key}", args.header, time,
+                              [(junction, faced) for junction in on_hold])
+            for junction, current in zip(on_hold, currents):
+                print(f"hold: {key} hold {junction.about}: {current:.3e} A", flush=True)
+            curve = unit_curve(args.folder, args.header, f"{key}_drive", ["a", "b"], drive_body(drive, hold))
+            drive_ohm = unit_resistances(waves, [hold, HOLD_DRIVE_END], curve)[0]
+            offset = sum(currents) * drive_ohm
+            figures.update(hold_fa=1e15 * sum(currents), hold_ohm=drive_ohm, hold_offset_mv=1e3 * offset)
+        else:
+            print(f"hold: {key} hold node on vref through its switch, no offset counted", flush=True)
 
-        # every junction's current, and its lift through the ladder below its node
-        currents = replay(args.folder, f"junctions_{key}", args.header, time,
-                          [(junction, faced) for junction in junctions])
-        for junction, current in zip(junctions, currents):
+        # the junctions on the gate and the inner nodes, and those that face
+        # the hold node once more with its offset
+        on_stack = [junction for junction in junctions if junction.group != "hold"]
+        pulled = [index for index, junction in enumerate(on_stack)
+                  if drive and junction.group == "device" and hold in junction.nets]
+        entries = [(junction, faced) for junction in on_stack]
+        entries += [(on_stack[index], {**faced, hold: hold_wave + offset}) for index in pulled]
+        currents = replay(args.folder, f"stack_{key}", args.header, time, entries)
+        own, again = currents[:len(on_stack)], currents[len(on_stack):]
+        for junction, current in zip(on_stack, own):
             print(f"hold: {key} {junction.group} {junction.about}: {current:.3e} A", flush=True)
-        part = {group: sum(current for junction, current in zip(junctions, currents) if junction.group == group)
-                for group in dict.fromkeys(junction.group for junction in junctions)}
-        lifts = group_lifts(junctions, currents, ladder, resistances)
+        part = {group: sum(current for junction, current in zip(on_stack, own) if junction.group == group)
+                for group in ("device", "well", "inner")}
+        inner = [0.0] + [sum(current for junction, current in zip(on_stack, own) if junction.node == net)
+                         for net in stack[1:-1]]
+        pull_current = sum(again) - sum(own[index] for index in pulled)
+
+        # lift of the gate: the gate's own current through the whole stack,
+        # each inner node's through the units below it
+        lifts = {"device": part["device"] * stack_ohm, "well": part["well"] * stack_ohm,
+                 "inner": ladder_lift(inner, resistances)}
+        if drive:
+            lifts["hold"] = pull_current * stack_ohm
         lift = sum(lifts.values())
 
         # a gate raised against its node: G_H's loop holds its gates, so vout
@@ -566,16 +586,15 @@ def main():
         effect = {"gh_p": 1.0, "gh_n": -1.0, "gl_p": -pull, "gl_n": pull}[key]
         shift = lift * effect
         shifts.append(shift)
-        stack_ohm = sum(resistances[:-1] if hold in ladder else resistances)
         swing = waves[gate] - waves[hold]
         amplitude = (waves[gate].max() - waves[gate].min()) / 2
         print(f"hold: {key} swings {1e3 * amplitude:.2f} mV, {1e3 * np.abs(swing - swing.mean()).max():.3f} mV "
               f"against its hold node, stack {stack_ohm:.3e} ohm at the swing", flush=True)
-        figures = {f"{group}_fa": 1e15 * current for group, current in part.items()}
-        figures["residual_fa"] = 1e15 * (part["device"] + part["well"])
+        figures.update({f"{group}_fa": 1e15 * current for group, current in part.items()})
+        if drive:
+            figures["pull_fa"] = 1e15 * pull_current
+        figures["residual_fa"] = 1e15 * (part["device"] + part["well"] + pull_current)
         figures["stack_ohm"] = stack_ohm
-        if hold in ladder:
-            figures.update(hold_ohm=resistances[-1], hold_offset_mv=1e3 * sum(currents) * resistances[-1])
         figures.update({f"{group}_mv": 1e3 * value for group, value in lifts.items()})
         figures.update(gate_mv=1e3 * lift, vout_mv=1e3 * shift)
         for name, value in figures.items():

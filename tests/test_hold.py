@@ -38,7 +38,7 @@ def test_linear_units_add_up_whatever_the_swing():
     print("three linear units of 1e-14 S")
     for swings in ([0.0, 0.0, 0.0], [0.05, 0.02, 0.08]):
         nodes, stack = waves(swings)
-        assert sum(hold.unit_resistances(nodes, stack, [linear_curve(1e-14)] * 3)) == pytest.approx(3e14, rel=1e-6)
+        assert sum(hold.unit_resistances(nodes, stack, linear_curve(1e-14))) == pytest.approx(3e14, rel=1e-6)
 
 
 def test_junction_units_at_zero_and_at_swing():
@@ -47,7 +47,7 @@ def test_junction_units_at_zero_and_at_swing():
     print(f"two junction units, {small:.3g} ohm each at zero bias")
     # the 20 mV step of the secant reads tanh's slope 5% low
     nodes, stack = waves([0.001, 0.001])
-    assert sum(hold.unit_resistances(nodes, stack, [tanh_curve(saturation)] * 2)) == pytest.approx(2 * small, rel=0.06)
+    assert sum(hold.unit_resistances(nodes, stack, tanh_curve(saturation))) == pytest.approx(2 * small, rel=0.06)
 
     # a swing of 2UT on each unit: the mean of sech^2 over a sine is below one,
     # so the resistance rises, 1.5 times at this swing
@@ -55,7 +55,7 @@ def test_junction_units_at_zero_and_at_swing():
     theta = np.linspace(0, 2 * np.pi, 100000, endpoint=False)
     mean = np.mean(1 / np.cosh(np.sin(theta)) ** 2)
     expected = 2 * small / mean
-    result = sum(hold.unit_resistances(nodes, stack, [tanh_curve(saturation)] * 2))
+    result = sum(hold.unit_resistances(nodes, stack, tanh_curve(saturation)))
     print(f"at 2UT a unit: {result / 2:.3g} ohm, {expected / 2:.3g} expected")
     assert result == pytest.approx(expected, rel=0.02)
     assert result > 1.4 * 2 * small
@@ -65,36 +65,22 @@ def test_unequal_units_in_either_order():
     nodes, stack = waves([0.0, 0.0])
     voltage = np.linspace(-0.2, 0.2, 401)
     curve = (voltage, 1e-14 * voltage)
-    one = sum(hold.unit_resistances(nodes, stack, [curve] * 2))
+    one = sum(hold.unit_resistances(nodes, stack, curve))
     nodes_swapped = {"n0": nodes["n0"], "n1": nodes["n1"], "n2": nodes["n2"]}
-    assert sum(hold.unit_resistances(nodes_swapped, list(reversed(stack)), [curve] * 2)) == pytest.approx(one)
-
-
-def test_each_unit_reads_its_own_curve():
-    # two stack units with no swing, then a short unit that carries 0.1 V
-    nodes, stack = waves([0.0, 0.0, 0.1])
-    resistances = hold.unit_resistances(nodes, stack, [linear_curve(1e-14)] * 2 + [linear_curve(1e-11)])
-    print(f"units {resistances}")
-    assert resistances == pytest.approx([1e14, 1e14, 1e11], rel=1e-6)
-
-
-def test_a_curve_for_each_unit_is_needed():
-    nodes, stack = waves([0.0, 0.0])
-    with pytest.raises(hold.HoldError, match="unit curves"):
-        hold.unit_resistances(nodes, stack, [linear_curve(1e-14)])
+    assert sum(hold.unit_resistances(nodes_swapped, list(reversed(stack)), curve)) == pytest.approx(one)
 
 
 def test_swing_beyond_the_sweep_fails():
     nodes, stack = waves([0.19])
     with pytest.raises(hold.HoldError):
-        hold.unit_resistances(nodes, stack, [linear_curve(1e-14)])
+        hold.unit_resistances(nodes, stack, linear_curve(1e-14))
 
 
 def test_a_unit_with_no_conductance_fails():
     voltage = np.linspace(-0.2, 0.2, 401)
     nodes, stack = waves([0.01])
     with pytest.raises(hold.HoldError):
-        hold.unit_resistances(nodes, stack, [(voltage, np.zeros_like(voltage))])
+        hold.unit_resistances(nodes, stack, (voltage, np.zeros_like(voltage)))
 
 
 @pytest.mark.parametrize("shifts", [[0.3e-3, -0.1e-3], [-0.1e-3, 0.3e-3]])
@@ -125,22 +111,22 @@ def test_names_of_both_netlists():
     assert hold.probe("vref") == "v(vref)"
 
 
-# a gate g with a two-unit stack to its hold node, its switch (MA, MC, MB),
-# an input pair on g, and the hold node's short pseudo-resistor to inp
+# a gate g with a two-unit stack to inp, its switch (MA, MC, MB), an input
+# pair on g and a hold node driven from vref by a short pseudo-resistor
 FLAT = """* core, extracted by Magic
 .subckt core vref inp trim ibias settle settle_gh vdd vss
 X1 mid1 mid1 g g sky130_fd_pr__pfet_01v8 ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=1
 X2 r1 mid1 mid1 r1 sky130_fd_pr__pfet_01v8 ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=1
 X3 mid2 mid2 r1 r1 sky130_fd_pr__pfet_01v8 ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=1
-X4 mid2 mid2 hold hold sky130_fd_pr__pfet_01v8 ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=1
+X4 mid2 mid2 inp inp sky130_fd_pr__pfet_01v8 ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=1
 X5 g settle_gh hold hold sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.5
 X6 hold settle mid hold sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.5
 X7 mid settle inp inp sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.5
 X8 trim g tail vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=3
 X9 tail ibias vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=4
 X10 g vss sky130_fd_pr__cap_mim_m3_1 l=5.24 w=5.24
-X11 qmid qmid hold hold sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.25
-X12 qmid qmid inp inp sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.25
+X11 qmid qmid hold hold sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
+X12 qmid qmid vref vref sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
 X13 hold vss sky130_fd_pr__cap_mim_m3_1 l=5.24 w=5.24
 C1 g trim 2.9e-16
 C2 mid1 vss 1e-16
@@ -153,13 +139,13 @@ FET = ("L={l} W={w} nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/
 SCHEMATIC = f"""** sch_path: core.sch
 .subckt core vref inp trim ibias settle settle_gh vdd vss
 xa g r1 unit
-xb r1 hold unit
+xb r1 inp unit
 xsw g inp hold settle settle_gh switch
 XMI trim g tail vss sky130_fd_pr__nfet_01v8 {FET.format(l=3, w=1)}
 XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 {FET.format(l=4, w=1)}
 XC g vss sky130_fd_pr__cap_mim_m3_1 W=5.244 L=5.244 MF=11 m=11
-XQA qmid qmid hold hold sky130_fd_pr__pfet_01v8 {FET.format(l=0.25, w=0.42)}
-XQB qmid qmid inp inp sky130_fd_pr__pfet_01v8 {FET.format(l=0.25, w=0.42)}
+XQA qmid qmid hold hold sky130_fd_pr__pfet_01v8 {FET.format(l=0.15, w=0.42)}
+XQB qmid qmid vref vref sky130_fd_pr__pfet_01v8 {FET.format(l=0.15, w=0.42)}
 .ends
 .subckt unit a b
 XM1 mid mid a a sky130_fd_pr__pfet_01v8 {FET.format(l=1, w=8)}
@@ -174,14 +160,14 @@ XMB mid settle node node sky130_fd_pr__nfet_01v8 {FET.format(l=0.5, w=0.42)}
 
 NWELL = (hold.PS2NW, 29.0, 25.0)
 POCKET = (hold.PW2DN, 5.0, 9.0)
-WELLS = {"gate": [NWELL], "inner": [NWELL, NWELL], "hold": [POCKET, POCKET, (hold.PS2NW, 4.0, 8.0), NWELL]}
+WELLS = {"gate": [NWELL], "inner": [NWELL, NWELL], "hold": [POCKET, POCKET, (hold.PS2NW, 4.0, 8.0)]}
 NFET = "sky130_fd_pr__nfet_01v8"
 
 
-def counted(tmp_path, text, wells=WELLS, ladder=("g", "r1", "hold", "inp"), hold_node="hold"):
+def counted(tmp_path, text, wells=WELLS, stack=("g", "r1", "inp"), hold_node="hold"):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(text)
-    return hold.counted_junctions(hold.core_devices(str(netlist)), list(ladder), hold_node, wells)
+    return hold.counted_junctions(hold.core_devices(str(netlist)), list(stack), hold_node, wells)
 
 
 def listed(junctions):
@@ -191,11 +177,11 @@ def listed(junctions):
 
 @pytest.mark.parametrize("form, mid", [(FLAT, "mid"), (SCHEMATIC, "xsw.mid")])
 def test_junctions_of_a_gate_its_stack_and_its_hold_node(tmp_path, form, mid):
-    junctions, units = counted(tmp_path, form)
+    junctions, drive = counted(tmp_path, form)
     for junction in junctions:
         print(junction.group, junction.about)
-    # MA on the gate and on the hold node, the stack end's nwell on the hold
-    # node; the units' own devices, the input pair, MB and the capacitors nowhere
+    # MA on the gate and on the hold node; the stack's own devices, the input
+    # pair, MB and the capacitors nowhere
     assert listed(junctions) == sorted([
         ("device", "g", NFET, ("hold", "settle_gh")),
         ("well", "g", hold.PS2NW, ("vss",)),
@@ -206,21 +192,11 @@ def test_junctions_of_a_gate_its_stack_and_its_hold_node(tmp_path, form, mid):
         ("hold", "hold", hold.PW2DN, ("vdd",)),
         ("hold", "hold", hold.PW2DN, ("vdd",)),
         ("hold", "hold", hold.PS2NW, ("vss",)),
-        ("hold", "hold", hold.PS2NW, ("vss",)),
     ])
     device = next(junction for junction in junctions if junction.group == "device")
     assert float(device.params["ad"]) == pytest.approx(0.1218)
     assert float(device.params["pd"]) == pytest.approx(1.42)
-    assert sorted(set(net for device in units[2] for net in device.nets)) == ["hold", "inp", "qmid"]
-
-
-def test_like_units_read_alike(tmp_path):
-    _, units = counted(tmp_path, SCHEMATIC)
-    first, second, short = (hold.unit_body(unit, top, bottom)
-                            for unit, top, bottom in zip(units, ["g", "r1", "hold"], ["r1", "hold", "inp"]))
-    print("\n".join(first + short))
-    assert first == second
-    assert first != short
+    assert sorted(set(net for device in drive for net in device.nets)) == ["hold", "qmid", "vref"]
 
 
 def test_wells_sit_on_their_own_terminals(tmp_path):
@@ -233,23 +209,22 @@ def test_wells_sit_on_their_own_terminals(tmp_path):
 
 def test_a_gate_with_no_stack_fails(tmp_path):
     text = "\n".join(line for line in FLAT.splitlines() if "mid1" not in line and "mid2" not in line)
-    with pytest.raises(hold.HoldError, match="no ladder unit"):
+    with pytest.raises(hold.HoldError, match="no stack unit"):
         counted(tmp_path, text)
 
 
 def test_a_gate_with_no_switch_fails(tmp_path):
     text = FLAT.replace("X5 g settle_gh", "X5 g2 settle_gh")
     with pytest.raises(hold.HoldError, match="no device junction"):
-        counted(tmp_path, text)
+        counted(tmp_path, text, wells={"gate": [NWELL], "inner": [NWELL, NWELL]})
 
 
 @pytest.mark.parametrize("wells", [
-    {**WELLS, "gate": []},
-    {**WELLS, "gate": [NWELL, NWELL]},
-    {**WELLS, "inner": [NWELL, NWELL, NWELL]},
-    {**WELLS, "gate": [NWELL, POCKET]},
-    {**WELLS, "hold": [POCKET, POCKET]},
-    {**WELLS, "hold": [POCKET, POCKET, NWELL, NWELL, NWELL]},
+    {"gate": [], "inner": [NWELL, NWELL]},
+    {"gate": [NWELL, NWELL], "inner": [NWELL, NWELL]},
+    {"gate": [NWELL], "inner": [NWELL, NWELL, NWELL]},
+    {"gate": [NWELL, POCKET], "inner": [NWELL, NWELL]},
+    {"gate": [NWELL], "inner": [NWELL, NWELL], "hold": [POCKET, POCKET]},
 ])
 def test_wells_that_do_not_match_the_bodies_fail(tmp_path, wells):
     with pytest.raises(hold.HoldError, match="bodies"):
@@ -278,55 +253,23 @@ def test_a_garbled_netlist_fails(tmp_path, old, new):
     print(error.value)
 
 
-def nodal_gate(currents, resistances):
-    """The gate's voltage from the ladder's nodal equations, its end at zero."""
-    count = len(resistances)
-    conductance = np.zeros((count, count))
+def test_ladder_lift_matches_the_nodal_solution():
+    resistances = np.array([2e12, 5e12, 1e13])
+    currents = np.array([1e-16, -3e-16, 2e-16])
+    # nodes 0 to 2 above a driven node at zero
+    conductance = np.zeros((3, 3))
     for index, resistance in enumerate(resistances):
         conductance[index, index] += 1 / resistance
-        if index + 1 < count:
+        if index + 1 < 3:
             conductance[index + 1, index + 1] += 1 / resistance
             conductance[index, index + 1] -= 1 / resistance
             conductance[index + 1, index] -= 1 / resistance
-    return np.linalg.solve(conductance, currents)[0]
-
-
-def test_ladder_lift_matches_the_nodal_solution():
-    resistances = [2e12, 5e12, 1e13]
-    currents = [1e-16, -3e-16, 2e-16]
-    gate = nodal_gate(currents, resistances)
-    lift = hold.ladder_lift(currents, resistances)
-    print(f"gate {gate:.6g} V, ladder {lift:.6g} V")
-    assert lift == pytest.approx(gate, rel=1e-12)
+    voltages = np.linalg.solve(conductance, currents)
+    lift = hold.ladder_lift(list(currents), list(resistances))
+    print(f"gate {voltages[0]:.6g} V, ladder {lift:.6g} V")
+    assert lift == pytest.approx(voltages[0], rel=1e-12)
     # by hand: 1e-16 * 1.7e13 - 3e-16 * 1.5e13 + 2e-16 * 1e13
     assert lift == pytest.approx(-0.8e-3, rel=1e-12)
-
-
-def test_lifts_through_the_hold_node():
-    # G_H's ladder: gate, stack node, hold node, then the short pseudo-resistor
-    # to the input node. MA's junction takes from the hold node what it gives
-    # the gate.
-    ladder = ["g", "r1", "hold", "inp"]
-    resistances = [1e13, 1e13, 1e10]
-    placed = [("g", "device", "hold"), ("g", "well", "vss"), ("r1", "inner", "vss"),
-              ("hold", "hold", "g"), ("hold", "hold", "vdd")]
-    junctions = [hold.Junction(node, group, "x", NFET, [node, far], {}, f"{group} on {node}")
-                 for node, group, far in placed]
-    currents = [1e-16, -2e-17, 3e-17, -1e-16, 5e-16]
-    lifts = hold.group_lifts(junctions, currents, ladder, resistances)
-    print(lifts)
-
-    # by hand: each current times the ladder below its node
-    assert lifts["device"] == pytest.approx(1e-16 * 2.001e13, rel=1e-12)
-    assert lifts["well"] == pytest.approx(-2e-17 * 2.001e13, rel=1e-12)
-    assert lifts["inner"] == pytest.approx(3e-17 * 1.001e13, rel=1e-12)
-    assert lifts["hold"] == pytest.approx(4e-16 * 1e10, rel=1e-12)
-    node_currents = [1e-16 - 2e-17, 3e-17, -1e-16 + 5e-16]
-    assert sum(lifts.values()) == pytest.approx(nodal_gate(node_currents, resistances), rel=1e-12)
-
-    # MA's pair alone lifts the gate across the stack only
-    pair = hold.group_lifts([junctions[0], junctions[3]], [1e-16, -1e-16], ladder, resistances)
-    assert sum(pair.values()) == pytest.approx(1e-16 * 2e13, rel=1e-9)
 
 
 def test_ladder_of_unequal_lengths_fails():
@@ -339,9 +282,9 @@ def test_ladder_of_unequal_lengths_fails():
 # mirrored about x = 47 of the block)
 WELL_POINTS = {
     "gh_p": {"gate": [(158.0, 59.0)], "inner": [[(162.3, 59.0), (166.6, 59.0)]],
-             "hold": [(201.3, 58.1), (197.8, 58.1), (175.5, 62.6), (170.9, 59.0)]},
+             "hold": [(201.3, 58.1), (197.8, 58.1), (175.5, 62.6)]},
     "gh_n": {"gate": [(248.0, 59.0)], "inner": [[(243.7, 59.0), (239.4, 59.0)]],
-             "hold": [(204.7, 58.1), (208.2, 58.1), (230.4, 62.6), (235.1, 59.0)]},
+             "hold": [(204.7, 58.1), (208.2, 58.1), (230.4, 62.6)]},
     "gl_p": {"gate": [(45.6, 152.0)], "inner": [[(x, 152.0)] for x in (41.4, 36.6, 31.8, 27.0, 22.2)]},
     "gl_n": {"gate": [(98.0, 152.0)], "inner": [[(x, 152.0)] for x in (102.2, 107.0)]},
 }
@@ -371,9 +314,9 @@ def test_typed_wells_match_the_layout():
     # pair every typed well with its point
     typed = []
     for key, points in WELL_POINTS.items():
-        hold_node, ladder, wells = hold.GATES[key]
+        wells, stack = hold.GATES[key][5], hold.GATES[key][3]
         assert set(points) == set(wells), key
-        assert len(points["inner"]) == len([net for net in ladder[1:-1] if net != hold_node]), key
+        assert len(points["inner"]) == len(stack) - 2, key
         for role, groups in points.items():
             for group in (groups if role == "inner" else [groups]):
                 assert len(group) == len(wells[role]), (key, role)

@@ -187,7 +187,7 @@ C {lab_pin.sym} 2020 -70 2 0 {name=l78 lab=pgate}
 C {lab_pin.sym} 1980 -100 0 0 {name=l79 lab=pgate}
 C {lab_pin.sym} 2020 -100 2 0 {name=l80 lab=vdd}
 T {diode, one unit carries I_f} 2090 -120 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 150 0 0 {name=MP1 L=4 W=38.6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 150 0 0 {name=MP1 L=4 W=36.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -195,9 +195,9 @@ C {lab_pin.sym} 2020 120 2 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 2020 180 2 0 {name=l82 lab=ib_gh}
 C {lab_pin.sym} 1980 150 0 0 {name=l83 lab=pgate}
 C {lab_pin.sym} 2020 150 2 0 {name=l84 lab=vdd}
-T {G_H, G_L and sinh copies at W38.6: 1.206 I_f centres f0 between its limits with the extracted core} 2090 130 0 0 0 0.2 0.2 {}
+T {G_H, G_L and sinh copies at W36.1: 1.128 I_f centres f0 between its limits with the extracted core} 2090 130 0 0 0 0.2 0.2 {}
 T {buffer copy, one unit, I_f} 3290 130 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 150 0 0 {name=MP2 L=4 W=38.6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2400 150 0 0 {name=MP2 L=4 W=36.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 2420 120 2 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 2420 180 2 0 {name=l86 lab=ib_gl}
 C {lab_pin.sym} 2380 150 0 0 {name=l87 lab=pgate}
 C {lab_pin.sym} 2420 150 2 0 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 150 0 0 {name=MP3 L=4 W=38.6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2800 150 0 0 {name=MP3 L=4 W=36.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 3220 180 2 0 {name=l94 lab=ib_buf}
 C {lab_pin.sym} 3180 150 0 0 {name=l95 lab=pgate}
 C {lab_pin.sym} 3220 150 2 0 {name=l96 lab=vdd}
 T {trim full scales are set by L at wide W: narrow widths and series stacks of units came out 30% high in the kit models} 2000 340 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 450 0 0 {name=MGL L=10 W=38.6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 450 0 0 {name=MGL L=10 W=36.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 2020 420 2 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 2020 480 2 0 {name=l98 lab=ib_trimgl}
 C {lab_pin.sym} 1980 450 0 0 {name=l99 lab=pgate}
 C {lab_pin.sym} 2020 450 2 0 {name=l100 lab=vdd}
-T {0.482 I_f: L 10, W scaled with the G_L copy} 2090 430 0 0 0 0.2 0.2 {}
+T {0.451 I_f: L 10, W scaled with the G_L copy} 2090 430 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 450 0 0 {name=MGH L=18.7 W=27.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -192,8 +192,8 @@ C {lab_pin.sym} 560 1000 0 0 {name=ln25 lab=gp}
 C {lab_pin.sym} 640 1000 0 0 {name=ln26 lab=rp1}
 C {pseudo_res_wide.sym} 900 1000 0 0 {name=XRP2}
 C {lab_pin.sym} 860 1000 0 0 {name=ln27 lab=rp1}
-C {lab_pin.sym} 940 1000 0 0 {name=ln28 lab=holdp}
-T {DC path to the hold node, two wide units: they end where the gate's swing is copied, so they carry no swing and the wells' leakage lifts both gates alike} 560 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 940 1000 0 0 {name=ln28 lab=inp}
+T {DC path to the input, two wide units: about twice the switch junction's conductance} 560 1050 0 0 0.2 0.2 {}
 C {gate_switch.sym} 1300 1000 0 0 {name=XSP}
 C {lab_pin.sym} 1220 970 0 0 {name=ln29 lab=gp}
 C {lab_pin.sym} 1220 990 0 0 {name=ln30 lab=inp}
@@ -207,7 +207,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1000 0 0 {name=CQPS model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1900 970 0 0 {name=ln35 lab=holdp}
 C {lab_pin.sym} 1900 1030 0 0 {name=ln36 lab=vss}
 T {copy of the gate's divider, so the hold node follows the gate's swing} 1560 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1000 0 0 {name=MQPA L=0.25 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1000 0 0 {name=MQPA L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -215,15 +215,15 @@ C {lab_pin.sym} 2220 970 0 0 {name=ln37 lab=holdp}
 C {lab_pin.sym} 2180 1000 0 0 {name=ln38 lab=qp_mid}
 C {lab_pin.sym} 2220 1030 0 0 {name=ln39 lab=qp_mid}
 C {lab_pin.sym} 2220 1000 0 0 {name=ln40 lab=holdp}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=MQPB L=0.25 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=MQPB L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 970 0 0 {name=ln41 lab=inp}
+C {lab_pin.sym} 2420 970 0 0 {name=ln41 lab=vref}
 C {lab_pin.sym} 2380 1000 0 0 {name=ln42 lab=qp_mid}
 C {lab_pin.sym} 2420 1030 0 0 {name=ln43 lab=qp_mid}
-C {lab_pin.sym} 2420 1000 0 0 {name=ln44 lab=inp}
-T {short pseudo-resistor to the input node: the gate's DC path, many times the stack's conductance, with its corner below f0 at ff_hot} 2160 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1000 0 0 {name=ln44 lab=vref}
+T {short pseudo-resistor to vref: about 300 times the junction's leakage, so the hold node stays within 0.1 mV of vref, with its corner below f0 at ff_hot} 2160 1050 0 0 0.2 0.2 {}
 T {- input network} 0 1270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1350 0 0 {name=CCN model=cap_mim_m3_1 W=5.244 L=5.244 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1320 0 0 {name=ln45 lab=gn}
@@ -238,8 +238,8 @@ C {lab_pin.sym} 560 1350 0 0 {name=ln49 lab=gn}
 C {lab_pin.sym} 640 1350 0 0 {name=ln50 lab=rn1}
 C {pseudo_res_wide.sym} 900 1350 0 0 {name=XRN2}
 C {lab_pin.sym} 860 1350 0 0 {name=ln51 lab=rn1}
-C {lab_pin.sym} 940 1350 0 0 {name=ln52 lab=holdn}
-T {DC path to the hold node, two wide units: they end where the gate's swing is copied, so they carry no swing and the wells' leakage lifts both gates alike} 560 1400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 940 1350 0 0 {name=ln52 lab=inn}
+T {DC path to the input, two wide units: about twice the switch junction's conductance} 560 1400 0 0 0.2 0.2 {}
 C {gate_switch.sym} 1300 1350 0 0 {name=XSN}
 C {lab_pin.sym} 1220 1320 0 0 {name=ln53 lab=gn}
 C {lab_pin.sym} 1220 1340 0 0 {name=ln54 lab=inn}
@@ -253,7 +253,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1350 0 0 {name=CQNS model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1900 1320 0 0 {name=ln59 lab=holdn}
 C {lab_pin.sym} 1900 1380 0 0 {name=ln60 lab=vss}
 T {copy of the gate's divider, so the hold node follows the gate's swing} 1560 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1350 0 0 {name=MQNA L=0.25 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1350 0 0 {name=MQNA L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -261,12 +261,12 @@ C {lab_pin.sym} 2220 1320 0 0 {name=ln61 lab=holdn}
 C {lab_pin.sym} 2180 1350 0 0 {name=ln62 lab=qn_mid}
 C {lab_pin.sym} 2220 1380 0 0 {name=ln63 lab=qn_mid}
 C {lab_pin.sym} 2220 1350 0 0 {name=ln64 lab=holdn}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1350 0 0 {name=MQNB L=0.25 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1350 0 0 {name=MQNB L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1320 0 0 {name=ln65 lab=inn}
+C {lab_pin.sym} 2420 1320 0 0 {name=ln65 lab=vref}
 C {lab_pin.sym} 2380 1350 0 0 {name=ln66 lab=qn_mid}
 C {lab_pin.sym} 2420 1380 0 0 {name=ln67 lab=qn_mid}
-C {lab_pin.sym} 2420 1350 0 0 {name=ln68 lab=inn}
-T {short pseudo-resistor to the input node: the gate's DC path, many times the stack's conductance, with its corner below f0 at ff_hot} 2160 1400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1350 0 0 {name=ln68 lab=vref}
+T {short pseudo-resistor to vref: about 300 times the junction's leakage, so the hold node stays within 0.1 mV of vref, with its corner below f0 at ff_hot} 2160 1400 0 0 0.2 0.2 {}
