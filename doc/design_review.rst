@@ -312,3 +312,99 @@ a review of the plan for the gate hold.
        speak of and each stack's resistance at its own swing, and the
        sustained tone is recorded at ff_hot with gmin at 1e-15 S.
      - hold bench, ``make hold``
+
+Review of the gate hold
+-----------------------
+
+The channel with the gate hold was run again from a clean clone, and the
+release of settle was read over windows of ten periods. F19, F20 and F22 came
+from that review, F23 to F27 from a review of the repair plan. F21 waits for
+the drawing of the four leaves that are still schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F19
+     - The release of settle left vout 2 to 4 mV above its trimmed value,
+       with or without a tone (3.19 mV at tt and 1.47 mV at ff_hot with no
+       tone), and HD2 at 0.5 Vpp reached 2.60% at tt and 3.29% at ff_hot in
+       the first periods after the release.
+     - Binding row missed for seconds after every settle pulse
+     - The release runs in two phases from a driver in the channel
+       (settle_phase): G_H's gate-side switches open first, and every other
+       switch and the input switch open after them (F23). HD2 over periods 10
+       to 20 after a release with the tone present is a row of its own.
+     - release_hd2_pct, tone_release_offset_mv (levels bench's release)
+   * - F20
+     - .ci/run took 55 min 29 s on a clean clone, the levels and trim decks
+       19,200 of about 21,700 core-seconds.
+     - CI four times slower
+     - The trim program and the levels bench start every operating point
+       from the channel's own mid-scale solution, the held-state tone is read
+       after five periods, the release bench is folded into the levels
+       bench, and the power-up bench no longer repeats its search.
+     - .ci/run time and each bench's run time in the README
+   * - F21
+     - The trim DACs, the bias mirror, the buffer and the input switch are
+       simulated with no wiring capacitance.
+     - Small on today's figures
+     - None yet: drawing these leaves replaces their schematics with
+       extracted netlists. The README states that the schematic column has no
+       wiring capacitance.
+     - the whole macro drawn
+   * - F22
+     - The model's f0 ran 4% above the channel's, with a negative capacitance
+       on G_H's gates and a negative goH.
+     - Model not physical
+     - Each stack transistor is a capacitor on its own nodes, the hold copy
+       is no longer read as coupling, and vx's divider onto G_H's + gate is a
+       term of its own. The model's f0 is within 0.2% of the channel's.
+     - model bench (model_f0_hz, every capacitance positive)
+   * - F23
+     - The kick is not a mismatch of G_H's two switches: the switches on vout
+       and vx dump their channel charge while G_H's vout gate is still
+       connected, so that gate freezes a dip of about 0.3 mV.
+     - Plan's fix aimed at the wrong cause
+     - Confirmed node by node (doc/failures.rst). G_H's MA fets open on an
+       early phase while vout still sits on its trim, and the rest open
+       after it.
+     - release_hd2_pct, trim.released_mv
+   * - F24
+     - A dummy or a slower edge fails over the ranges, and the worst release
+       lies at 1.98 V and 0 C and at fcode 1, none of them a sign-off corner.
+     - Fix fails at corners
+     - Phased release. The release runs outside CI at ff devices, 1.98 V and
+       0 C, at fcodes 1 and 7 and after a change of gh_trim.
+     - ``make crossings`` (doc/crossings.rst)
+   * - F25
+     - A new device on a gate adds a junction that the hold bench does not
+       count, and the bench left out MA's p-well pocket.
+     - Met row can break unseen
+     - The bench finds every junction on each gate from the netlist, and
+       counts the wells of the gate and of its stack's inner nodes at their
+       drawn areas. MA's body moved to the hold node, which takes its p-well
+       off the gate. Counted so, the stacks' nwells miss the row by up to
+       15 mV at ff_hot; three attempts are recorded and the row stands in
+       signoff/pending (doc/failures.rst).
+     - hold_shift_mv (pending)
+   * - F26
+     - A separate release bench over 20 samples at every corner would cost
+       about 9,000 core-seconds, and reading tones sooner on an envelope
+       criterion is wrong for HD2.
+     - Done criterion unreachable as planned
+     - The release is read in the levels bench, which already trims and
+       finds f0. The held-state tone is read after five periods, checked
+       against a 40-period read on three samples at each corner.
+     - ``make long-read``, CI time
+   * - F27
+     - goH's negative sign is physical: wiring couples vx into G_H's + gate.
+     - Model target misleads
+     - The model carries vx into G_H's + gate as a divider term, and a vss
+       lane shields gp from vx in the layout: 1.30 fF before, 0.14 fF after.
+     - model bench (ahx, goh_ns)

@@ -369,3 +369,135 @@ about 0.5 nS, 3% of the damping, away. The model now passes each OTA's input
 through one pole whose time constant comes from the phase of the block's gm
 at 1 kHz (0.7 us for G_H, 1.6 us for G_L at tt). The largest gap between the
 model's and the channel's compression curves fell from 0.53 dB to 0.17 dB.
+
+Kick at the release of settle
+-----------------------------
+
+After every settle pulse vout sat 2 to 4 mV above its trimmed value and HD2
+stayed above its held-state value for seconds. Each gate, hold node, vout and
+vx was read through the release at tt and ff_hot, with and without a 0.5 Vpp
+tone (extracted core, no mismatch). With no tone at tt, vout sat 0.263 mV above
+vref before the release. At 2 us into the 10 us settle edge, when G_H's
+gate-side fets stop conducting, vout had already fallen to 0.073 mV below vref
+and vx by 1.4 mV, under the charge of the switches on vout and vx and of the
+input switch, and G_H's vout gate followed vout down. Both G_H gates then fell
+by about 2.4 mV, matched, from their own fets' charge. The loop restored gn -
+gp to its trimmed value by moving vout, which settled 3.20 mV above vref (3.01
+mV at ff_hot). This confirms the cause given by the review (F23). The release
+now runs in two phases from a driver in the channel: G_H's two gate-side fets
+open first, from a buffered copy of settle, and every other switch and the
+input switch open once that phase has crossed mid-supply. With no tone vout
+then settles within 0.014 mV of its trimmed value at tt and 0.11 mV at ff_hot
+(schematic), and within 0.46 mV over eight mismatch samples at tt. With the
+tone present, HD2 over periods 10 to 20 after the release fell from 1.67% to
+0.52% at tt (schematic, no mismatch).
+
+Transient stalled after the release on KLU
+------------------------------------------
+
+With the first phase driver, the transient after the release crept along at
+steps of 3 ns at tt and did not finish within ten minutes, while the same deck
+on Sparse 1.3 ran in seconds. The driver's inner nodes carried only a few fF
+of gate capacitance. With the estimated wiring of its four nets in the
+schematic (2 fF on each inner node, 20 fF on settle_gh and 50 fF on
+settle_late) KLU runs the release at its usual pace.
+
+Gate-end wells on the hold nodes (not kept)
+-------------------------------------------
+
+To take the wells' leakage off the floating gates, MA's p-well and the nwell
+of each stack's gate-end pfet were tied to the gate's hold node. MA's move was
+kept. The nwell move broke the held state: at tt vx sat at 1.65 V and vout
+18 mV below vref (schematic). The W 8 pfet's own source and drain diffusions
+then faced the hold node, and with the benches' gmin across each of them they
+outweighed the stack, so G_L's gates no longer followed vx in DC and the
+loop lost its DC path. The stack units were put back with each pfet's nwell on
+its own end.
+
+Well leakage lifts G_H's gates unequally (row still missed)
+-----------------------------------------------------------
+
+Counting every well on the gates and their stacks, the hold bench reads
+hold_shift_mv at 3.94, 2.00 and 15.16 mV at tt, ss_cold and ff_hot (extracted
+core), against the row's 1 mV. Each W 8 pfet's nwell leaks to the substrate,
+about 73 fA at ff_hot, and each G_H gate is lifted by 10 to 45 mV through its
+stack. The two gates' lifts differ because gn's stack carries vout's swing and
+gp's does not, which changes a stack's resistance by about a third, so vout's
+mean moves under a sustained tone. The review's estimate of MA's pocket was a
+million times low, because the kit's diode models take their area in um², as
+the nfet's own junctions do. The lift is about twice the thermal voltage times
+the wells' leakage over the units' junction current, so neither the stack's
+width nor its number of units changes it. Three attempts are recorded:
+
+1. The gate-end pfets' nwells on the hold nodes (the entry above): the held
+   state broke in the benches, because the W 8 pfets' own diffusions then
+   faced the hold node.
+2. Shorter stack pfets, to raise the conductance per well area (unit bench,
+   W 8 at L 1, 0.5, 0.25 and 0.15, at tt, ss_cold and ff_hot): down to L 0.25
+   the unit's conductance stays set by its junctions (6.7e-14, 8.7e-14 S at
+   tt for L 1 and 0.25), and at L 0.15 it rises 800 to 2000 times
+   (1.35e-8 S at ff_hot), which would put the attenuator's corner inside the
+   band.
+3. G_H's stacks ending on their hold nodes, with each hold node's short
+   pseudo-resistor going to its input node instead of vref, so that neither
+   stack carries a swing. The row was then met at 0.06, 0.19 and 0.14 mV
+   (extracted core, no mismatch), but the short pseudo-resistor on vout now
+   carried vout's swing and rectified it wherever its two pfets (W 0.42
+   L 0.25) mismatch. Under the levels bench's tone the hold node rose by up to
+   8.5 mV within ten periods, vout's held mean moved by up to 8.5 mV, and HD2
+   reached 3.8% and 6.1% after the release at ff_hot over the samples
+   (sign-off run, extracted core). A unit bench put the hold node's shift over
+   eight samples at -5.8 to +16 mV for W 0.42 L 0.25 and -0.4 to +1.3 mV for
+   W 8 L 0.2, which still costs about a point of HD2 in the worst samples.
+   The change was not kept, because it traded the project's own row for the
+   binding HD2 rows.
+
+The row stays in signoff/pending with its best figure on the kept design. A
+further remedy must take the wells' leakage off the gate's DC path without a
+small device across vout's swing, for example nfet units in isolated p-wells
+whose deep nwell follows the hold node.
+
+Release stopped with a time step too small at 0 C
+-------------------------------------------------
+
+With the phase driver, the levels bench stopped in 5 of the 20 ss_cold
+samples, and the trim program in 8 of its 60 ss_cold runs, about 3 us into the
+10 us settle edge. On that ramp the driver's first inverter sits in its linear
+region for microseconds at 1.62 V and 0 C. All five levels samples ran with
+settle falling in 100 ns, as a register drives it, and the channel benches now
+use that edge.
+
+Operating points of the trim search took a thousand iterations
+---------------------------------------------------------------
+
+Each operating point of the trim search took about 1,000 iterations of gmin
+stepping (0.9 s with the extracted core), because Newton does not converge from
+no guess. From the mid-scale solution, the devices' inner body nodes included,
+it converges in 10 to 20. The trim program and the levels bench therefore
+find that solution once and start every later operating point from it. Three
+things had to be left out of the guess: the trim DACs' nodes, whose bit lines
+swing from rail to rail between codes and then stop Newton, and the bench's
+own nodes, which only a source drives and which KLU cannot hold. From so near
+a start Newton stopped about 17 uV short of the solution that gmin stepping
+finds, so the trim readings run at a tolerance of 2e-4, where they agree with
+it to the printed digit. Where that fails, which happened once at ss_cold, the
+reading falls back to gmin stepping at ngspice's default tolerance.
+
+The model's f0 ran 4% above the channel's
+-----------------------------------------
+
+A small-signal run of the extracted channel at tt gave GH at 28.7 nS and a
+gain of 0.0861 from vout to G_H's - gate, where the model had 31.3 nS and
+0.0930. The model bench took G_H's coupling unit from the capacitance at the
+gate's input node, which also carries the hold copy's unit, so the unit read
+116 fF instead of 58 fF, and it folded the wide stack onto the gate. Each stack
+transistor is now a capacitor on its own nodes, from pseudo_res and
+pseudo_res_wide simulated alone, and vx's coupling into G_H's + gate is a term
+of its own. Every capacitance of the model is now positive.
+
+Q after the shield
+------------------
+
+The vss lane between gp and vx took out the coupling that had raised Q: at tt
+Q fell from 2.99 to 2.81 and compression from 12.30 to 11.80 dB (extracted
+core), still 1.8 dB above the limit, with 1.0 dB at ff_hot.

@@ -419,8 +419,9 @@ def budget_table(caption):
     columns = {}
     for corner in CORNERS:
         levels = corner_runs("levels", corner)
-        held = np.array([figure_of(folder, "run.log", "held_mv") for folder in levels])
-        hd2 = np.array([figure_of(folder, "post.log", "hd2_pct") for folder in levels])
+        held = np.array([figure_of(folder, "command.log", "held_mv") for folder in levels])
+        hd2 = np.array([figure_of(folder, "command.log", "hd2_pct") for folder in levels])
+        released = [figure_of(folder, "command.log", "release_hd2_pct") for folder in levels]
         trims = corner_runs("trim", corner, 27)
         residual = [figure_of(folder, "command.log", "residual_pins_mv") for folder in trims]
         follower = [figure_of(folder, "command.log", "follower_mismatch_mv") for folder in trims]
@@ -431,7 +432,7 @@ def budget_table(caption):
             f"{centre:.2f}", f"{null:+.2f}", f"{null - centre:+.2f}", f"{floor:.2f}", f"{slope:.2f}",
             f"{spread:.2f}", f"{max(abs(value) for value in residual):.2f}",
             f"{np.std(held):.2f}", f"{held.min():+.2f} to {held.max():+.2f}", f"{hold:.2f}",
-            f"{min(follower):+.2f} to {max(follower):+.2f}", f"{hd2.max():.2f}"]
+            f"{min(follower):+.2f} to {max(follower):+.2f}", f"{hd2.max():.2f}", f"{max(released):.2f}"]
     labels = [
         ("sinh zero-current point above vref (model fit)", "mV"),
         ("null of HD2 above vref (fit over the samples)", "mV"),
@@ -445,6 +446,7 @@ def budget_table(caption):
         ("shift by the holds under a sustained tone (hold bench)", "mV"),
         ("follower mismatch, now outside vout", "mV"),
         ("HD2, worst of the samples", "%"),
+        ("HD2 over periods 10 to 20 after the release, worst of the samples", "%"),
     ]
     rows = [[text, unit] + [columns[corner][index] for corner in CORNERS]
             for index, (text, unit) in enumerate(labels)]
