@@ -5,8 +5,9 @@ The sign-off corners pair slow devices with cold and low supply, and fast
 devices with hot and high supply. The crossings below pair them the other
 ways that the specification's ranges allow. Each case ran once, on the
 schematic, with ``make crossings`` (configuration crossings/crossings.toml,
-outside CI), on 2026-12-23 with the gate hold and the pfet replica of 24
-copies in place.
+outside CI), on 2026-12-24 with the two-phase release and MA's body on the
+hold node in place. The levels bench of that run read its held-state tone
+over periods 5 to 15; it now reads periods 15 to 25.
 
 .. list-table::
    :header-rows: 1
@@ -36,6 +37,11 @@ copies in place.
      - 1.98 V
      - 70 C
      - high
+   * - fast_cold_high
+     - ff
+     - 1.98 V
+     - 0 C
+     - nominal
 
 Block benches
 -------------
@@ -93,16 +99,16 @@ Block benches
      - 0.749
    * - sinh_gm
      - zero-current point above vref, mV
-     - 5.29
-     - 7.44
-     - 5.29
-     - 7.97
+     - 5.78
+     - 8.11
+     - 5.78
+     - 8.64
    * - sinh_gm
      - ratio asymmetry at 100 mV
-     - -0.037
-     - -0.090
-     - -0.037
-     - -0.121
+     - -0.067
+     - -0.128
+     - -0.067
+     - -0.160
    * - input_switch
      - on-resistance at 0.9 V, kohm
      - 64.5
@@ -129,10 +135,10 @@ Block benches
      - 0.817
    * - stability
      - phase margin of the G_L follower, degrees
-     - 128.4
-     - 134.7
-     - 127.3
-     - 135.4
+     - 129.1
+     - 135.6
+     - 128.0
+     - 136.3
 
 G_L's block bench now finds its operating point with the switches open at ss
 and 0 C, because each gate reaches vref through its hold switch; before the
@@ -160,23 +166,77 @@ Whole channel at fast and hot with low supply
      - fast_hot_low
      - Limit
    * - f0
-     - 1106 Hz
+     - 1107 Hz
      - 750 Hz to 1250 Hz
    * - Q
-     - 2.90
+     - 2.93
      - 1.5 to 4
    * - compression
-     - 11.26 dB
+     - 11.30 dB
      - at least 10 dB
    * - THD at 0.5 Vpp
-     - 11.1%
+     - 11.0%
      - at most 5% (out of reach)
    * - HD2 at 0.5 Vpp
-     - 0.79%
+     - 0.38%
+     - at most 2%
+   * - HD2 over periods 10 to 20 after the release
+     - 0.35%
      - at most 2%
 
 HD2 here is read from the held state, as in the levels bench, with vout's
-mean 0.59 mV above vref. Before the gate hold it was 2.37%, because the gate
+mean 0.33 mV above vref. Before the gate hold it was 2.37%, because the gate
 switches rectified the vout swing, and the case stood in signoff/pending; it
 is met now and left the list. The f0 and Q of this table are the schematic's,
 whose f0 runs 10% to 14% above the extracted core's.
+
+Release at fast devices, high supply and 0 C
+--------------------------------------------
+
+The release of settle dumps the most channel charge with fast devices at the
+top supply, and the stacks are slowest at 0 C, so the release ran there with
+the extracted core (levels bench, no mismatch): at fcode 4, at fcodes 1 and 7
+after the trim at fcode 4, and with gh_trim one step above the searched code,
+as after a later change of code. vout before the release is its value with
+settle high at 0 C, and the release figures are read over periods 10 to 20
+after settle falls, with a 0.5 Vpp tone present.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - f0
+     - vout before the release
+     - vout's mean after it
+     - HD2 after it
+   * - fcode 4
+     - 960 Hz
+     - +0.22 mV
+     - +0.13 mV
+     - 0.71%
+   * - fcode 1
+     - 256 Hz
+     - +0.16 mV
+     - +0.07 mV
+     - 0.65%
+   * - fcode 7
+     - 1632 Hz
+     - +0.24 mV
+     - +0.16 mV
+     - 0.76%
+   * - gh_trim one step up
+     - 961 Hz
+     - +0.91 mV
+     - +0.90 mV
+     - 0.33%
+
+vout stays within 0.1 mV of its value before the release in every case, and
+HD2 after the release stays below 1%. With gh_trim one step off its searched
+code, vout sits 0.91 mV above vref with settle high and keeps that through the
+release. In the held state of the same run at 0 C it moved to 4.1 mV and HD2
+to 2.4%, because in the benches gmin across MA's junction pulls G_H's vout
+gate towards its hold node on vref and so multiplies an untrimmed offset; a
+channel whose code is changed must be trimmed again, as the power-up sequence
+says. The cases stay outside CI as records; none of them misses a row that
+applies to it.
+

@@ -168,6 +168,10 @@ figure.
 Input-referred noise meets its limit of 1.5 mVrms at every corner but misses
 the stretch goal of 0.7 mVrms at tt and ff_hot.
 
+The shift of vout's mean under a sustained 0.5 Vpp tone, a row of the
+project's own (at most 1 mV), reaches 15 mV at ff_hot from the stack wells'
+leakage (section Gate hold).
+
 Layout
 ------
 
@@ -175,7 +179,7 @@ Layout
 
 The drawn core (G_H and G_L with their attenuators, stacks, gate switches and
 hold networks, the sinh element with its replicas, and C1, Cw and CL) is
-407 um by 303 um, 123,270 um² (LVS figure of ``signoff run
+407 um by 306 um, 124,490 um² (LVS figure of ``signoff run
 signoff/core.toml``). All of its ports are on metal3 at its left edge. The
 trim DACs, the bias mirror, the buffer and the input switch are not part of
 the drawn core and stay schematic. Density and antenna rules were not run on
@@ -186,19 +190,22 @@ Gate hold
 
 While settle is low, each floating gate's switch is held so that no current
 rectified from a tone reaches the gate. G_H's hold nodes follow a copy of
-their gate's divider and G_L's sit on vref. The shift of vout's mean that the
-holds leave under a sustained 0.5 Vpp tone is at most 0.45 mV at any
-corner (hold bench, extracted core), and a tone held for 300 periods moves
-vout's mean by -0.22 mV at tt, -0.13 mV at ss_cold and +0.003 mV at ff_hot
-over its last 100 periods (``make hold``, extracted core, no mismatch).
+their gate's divider and G_L's sit on vref. Settle releases the gates in two
+phases inside the channel: G_H's gate-side switches open first, while vout
+still sits on its trim, and every other switch after them. vout then stays
+within a few tenths of a millivolt of its trimmed value through the release
+(tone_release_offset_mv, levels bench, extracted core), and HD2 at 0.5 Vpp
+over periods 10 to 20 after a release with the tone present stays below 2% at
+every corner over the samples (release_hd2_pct). The HD2 limit therefore holds
+from the tenth period after a settle pulse, at every corner.
 
-After a settle pulse vout sits 2 to 4 mV above its trimmed value, from the
-switches' charge injection, and relaxes to the held state within about 50 ms
-at ff_hot, over seconds at tt and over minutes at ss_cold. Until then HD2 at
-0.5 Vpp is higher than in the held state: 2.1% at tt and 2.9% at ff_hot in the
-first periods after the release of that run. The HD2 row is judged in the held
-state.
-The junctions between the gates' p-wells and the deep nwells, and between the
-stacks' nwells and the substrate, are not in the kit's device models and are
-not counted. Their leakage is the same on both gates of each pair, so it
-reaches vout only through the difference of the two stacks' resistances.
+The nwells of G_H's stack pfets leak to the substrate, about 73 fA each at
+70 C with ff devices by the kit's diode model, and lift both G_H gates by
+10 mV at 27 C and up to 57 mV at ff_hot. The lifts differ between the two
+gates under a tone that lasts longer than the stacks' time constant (seconds
+at 27 C, about 0.2 s at ff_hot), because only the vout gate's stack carries
+the swing. vout's mean then moves by up to 3.9 mV at tt, 2.0 mV at ss_cold and
+15 mV at ff_hot (hold bench, extracted core), against the project's own limit
+of 1 mV, and HD2 rises with it, at the budget's 0.5% to 0.9% a millivolt. The
+simulated rows do not see this, because no well diode is in the benches'
+netlists. This row is not met and stands in the pending list.

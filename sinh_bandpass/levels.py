@@ -15,13 +15,14 @@ VREF = 0.9
 SMALL_VPP = 0.005
 LARGE_VPP = 0.5
 # held-state tones: the small one needs only its fundamental; the large
-# one has settled, mean and HD2 alike, well inside its first five periods
+# one is read after 15 periods, where vout's mean stands within about
+# 0.1 mV of a 40-period read at ff_hot, whose stacks still move it
 SMALL_PERIODS = 10
 SMALL_POINTS = 64
-SETTLE_PERIODS = 5
+SETTLE_PERIODS = 15
 READ_PERIODS = 10
 LARGE_PERIODS = SETTLE_PERIODS + READ_PERIODS
-LARGE_POINTS = 128
+LARGE_POINTS = 96
 # the release: the tone starts before settle falls, as in the release bench,
 # and HD2 is read over periods 10 to 20 after the release
 TONE_LEAD = 0.5e-3
@@ -68,7 +69,8 @@ def tone(session, supply, amplitude, periods, points, f0, path):
 
 
 def release(session, supply, f0, path):
-    """The large tone from the trimmed state, present while settle falls."""
+    """The large tone from the trimmed state, present while settle falls, on
+    Sparse 1.3, because KLU can stall at steps of a few ns after the release."""
     falls = TONE_LEAD
     stop = falls + RELEASE_READ[1] / f0
     step = 1 / f0 / RELEASE_POINTS
@@ -76,7 +78,9 @@ def release(session, supply, f0, path):
     session.command("alter vstart dc=0")
     session.command(f"alter vsettle dc={supply:g}")
     session.command(f"alter @vsettle[pwl] = [ 0 {supply:g} {falls:g} {supply:g} {falls + SETTLE_EDGE:g} 0 ]")
+    session.command("option sparse")
     session.command(f"tran {step:.9g} {stop:.9g} 0 {step:.9g}")
+    session.command("option klu")
     session.command(f"wrdata {path} v(out)-v(outref) v(xdut.vout)")
     return falls
 

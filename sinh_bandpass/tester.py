@@ -212,8 +212,14 @@ class Session:
         raise TesterError(f"no value of {expression}: {lines}")
 
     def averages(self, expressions, start, stop):
-        """Runs the power-up transient and returns the mean of each expression."""
-        self.command(f"tran 20u {stop:g} 0 50u")
+        """Runs the settle pulse's transient on Sparse 1.3 and returns the mean
+        of each expression. KLU stalled at steps of a few ns after the release
+        in one ss_cold sample at 70 C."""
+        self.command("option sparse")
+        try:
+            self.command(f"tran 20u {stop:g} 0 50u")
+        finally:
+            self.command("option klu")
         means = []
         for expression in expressions:
             self.command(f"let tester_wave = {expression}")

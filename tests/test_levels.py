@@ -42,8 +42,10 @@ def test_held_figures_see_a_drifting_mean(tmp_path):
     data[:, 2] += 0.001 * data[:, 0] * F0 / levels.LARGE_PERIODS
     np.savetxt(tmp_path / "large.txt", data)
     figures = levels.held_figures(str(tmp_path), F0)
-    # the mean rises by 1/15 mV a period, and the two halves of the read sit five periods apart
-    assert figures["drift_mv"] == pytest.approx(5 / 15, abs=1e-3)
+    # the mean rises by 1 mV over the tone, and the two halves of the read sit
+    # half a read apart
+    half = levels.READ_PERIODS // 2
+    assert figures["drift_mv"] == pytest.approx(half / levels.LARGE_PERIODS, abs=1e-3)
 
 
 def test_release_figures_read_periods_ten_to_twenty(tmp_path):

@@ -13,9 +13,10 @@ sinh_bandpass is one channel of a hearing-aid filter bank on SKY130 (sky130A). I
                                                                       └── sinh_gm, replicas on vref
    iref ──► bias_mirror, fcode[2:0] ──► ota_gh, ota_gl, sinh_gm, buffer, both trim DACs
    gh_trim[4:0] ──► trim_dac into ota_gh's mirror    gl_trim[4:0] ──► trim_dac into ota_gl's mirror
+   settle ──► settle_phase ──► settle_gh (G_H's gate-side switches), then settle_late (every other switch)
 ```
 
-G_L sees vx through 5 of 505 unit capacitors and vout through 1 of 505, so the gain at f0 ahead of the sinh element is about 5 (k = 5). Every floating gate has a pseudo-resistor stack to the node its coupling capacitor sees, so each attenuator passes DC with unity gain, and a gate switch across every stack resets the gates while settle is high. While settle is low each switch is held so that no rectified current reaches a gate (section Gate hold).
+G_L sees vx through 5 of 505 unit capacitors and vout through 1 of 505, so the gain at f0 ahead of the sinh element is about 5 (k = 5). Every floating gate has a pseudo-resistor stack to the node its coupling capacitor sees, so each attenuator passes DC with unity gain, and a gate switch across every stack resets the gates while settle is high. Settle releases the gates in two phases, G_H's first, and while settle is low each switch is held so that no rectified current reaches a gate (section Gate hold).
 
 The sinh element's nfet (W 20 L 8, body on vss) and pfet (W 200 L 0.5, body on vref) take their gate voltages from 15 and 25 copies of themselves whose sources sit on vref, each fed with 2 nA. At W/L 400 the pfet's source slope follows the nfet's from 0 C to 70 C. Its slope stays about 10% steeper, so the second harmonic of the two halves cancels below their zero-current point, and the 15:25 replicas put the zero-current point 6 to 9 mV above vref, which brings that null of HD2 at 0.5 Vpp to within about a millivolt of vref at every corner (the HD2 budget in doc/datasheet.rst).
 
@@ -31,64 +32,57 @@ The sinh block bench shows the two halves at each corner: each half's source slo
 
 ## Gate hold
 
-A floating gate's reset switch must not feed it charge while settle is low, or the gate walks off for as long as a tone lasts. Each gate's switch (gate_switch) is three nfets of W 0.42 L 0.5 in series, all on settle: MA from the gate to a hold node with its body on the hold node, MC from the hold node to a middle node with its body on the hold node, and MB from the middle node to the input node with its body on the input node, each body in its own p-well in a deep nwell. The middle node still charges to the peak of the input's swing through MB, but what it leaks goes into the hold node, and the only switch junction on the gate, MA's, faces the hold node. While settle is low the hold node sits where the gate sits:
+A floating gate's reset switch must not feed it charge while settle is low, or the gate walks off for as long as a tone lasts. Each gate's switch (gate_switch) is three nfets of W 0.42 L 0.5 in series: MA from the gate to a hold node, MC from the hold node to a middle node and MB from the middle node to the input node. MA's and MC's bodies sit on the hold node and MB's on the input node, each in its own p-well in a deep nwell. The middle node still charges to the peak of the input's swing through MB, but what it leaks goes into the hold node, and the only switch junction on the gate, MA's gate-side diffusion, faces the hold node. MA's p-well sits on the hold node rather than on the gate, so that its junction to the deep nwell on vdd, about 33 fA at ff_hot, loads a driven node. While settle is low the hold node sits where the gate sits:
 
 | gate | hold node | why |
 |---|---|---|
 | G_H, both | a copy of the gate's divider (1 unit of 55 fF from the gate's input node, 10 to vss) tied to vref by a short pseudo-resistor (two pfets W 0.42 L 0.15) | G_H's vout gate swings about 10 mV under a 0.5 Vpp tone, and its offset reaches vout one for one, so the hold node follows the swing and sits on vref in DC |
 | G_L, both | vref, through a pfet (W 0.42 L 0.5) on settle | G_L's gates swing less than 3 mV, and their offsets move vx, which reaches vout only through G_H's output conductance (about 2e-4 of it) |
 
-MA's junction conducts about as much as a stack, so what is left across it still moves the gate. G_H's stacks are therefore two units of W 8 (pseudo_res_wide) instead of three of W 0.42, twelve times the conductance, which brings the junction to stack ratio down from about 7 to between 0.6 and 1.2 while G_H's attenuator corner stays under 10 Hz at ff_hot. Both G_H gates carry the same switch and the same hold network, so the charge that their switches inject at the release matches and G_H's loop sees none of it.
+MA's junction conducts about as much as a stack, so what is left across it still moves the gate. G_H's stacks are therefore two units of W 8 (pseudo_res_wide) instead of three of W 0.42, twelve times the conductance, which brings the junction to stack ratio down from about 7 to between 0.6 and 1.2 while G_H's attenuator corner stays under 10 Hz at ff_hot. A vss lane on metal1 runs between gp's lane and vx's in the layout, which takes the coupling from vx into G_H's + gate from 1.30 fF to 0.14 fF.
+
+### Release of settle
+
+The settle pin drives a small driver in the channel (settle_phase, four inverters), which releases the gates in two phases. settle_gh, a buffered copy of settle, opens G_H's two gate-side fets (MA) first, while vout still sits on its trimmed value. settle_late follows once settle_gh has crossed mid-supply, where those fets are already off, and opens every other switch, G_L's holds and the input switch. Their charge then disturbs vx and vout only for a moment, because G_H's gates, which set vout's DC, are frozen by then. With one phase, the switches on vout and vx pulled vout about 0.3 mV low before G_H's vout gate froze, and the loop then held vout 3.2 mV above its trim for seconds after every settle pulse (doc/failures.rst). The phases close in the same order when settle rises. The driver's nets carry estimated wiring (20 fF on settle_gh, 50 fF on settle_late), and settle reaches the pin in 100 ns in the benches, as from a register.
+
+With a 0.5 Vpp tone present while settle falls, HD2 over periods 10 to 20 after the release is a row of the project's own (release_hd2_pct, at most 2% over 20 samples at every corner), read by the levels bench from the same trim and f0 as its held-state tones, and vout's mean over those periods is the tone_release_offset_mv row. @RELEASE_SENTENCE@
+
+### Sustained-tone figure
 
 The hold bench (`python3 -m sinh_bandpass.hold`) gives the sustained-tone figure, a row of the project's own (hold_shift_mv, at most 1 mV). It runs the channel from the held state with a 0.5 Vpp tone at f0 and records every gate, hold node and stack node. It then finds in the netlist that it is given (the extracted core, or the schematic with `--schematic`) every junction that can lift a gate:
 
 - device junctions on the gate, which are each fet diffusion on the gate in a body on another net and each diffusion on another net in a body on the gate, sized by the netlist's ad, as, pd and ps (here MA's gate-side n+ in the hold node's p-well),
 - wells on the gate and on every inner node of its stack, which are the nwell of each pfet with its body there, to the substrate (ps2nw), and the p-well pocket of each nfet, to the deep nwell on vdd (pw2dn),
-- on G_H, the junctions and wells of the hold node, where the stack ends (MA's and MC's pockets, the nwell of the short pseudo-resistor's pfet on the hold node and the nwell of the stack end's pfet).
+- on G_H, the junctions and wells of the hold node (MA's and MC's pockets and the nwell of the hold pseudo-resistor's pfet on the hold node).
 
-The units' own devices (the stacks' and G_H's short pseudo-resistors') are not counted as junctions, because their conduction is the resistance of the gate's DC path. Magic's capacitance-only extraction leaves the wells out, so their areas and perimeters are typed in the bench as drawn in layout/core.tcl, and tests/test_hold.py checks them against build/layout/core.gds. Which net each well sits on follows from the bodies in the netlist, and the bench stops where the two disagree.
+The stack units' own devices are not counted as junctions, because their conduction is the stack's resistance. Magic's capacitance-only extraction leaves the wells out, so their areas and perimeters are typed in the bench as drawn in layout/core.tcl, and tests/test_hold.py checks them against build/layout/core.gds. Which net each well sits on follows from the bodies in the netlist, and the bench stops where the two disagree. The kit's diode models take their area in um², as the fets' own junctions do.
 
-Each junction is replayed alone with the kit's device and diode models, a million times slower and with gmin at 1e-21 S, so that only its quasi-static current is left. Its nets carry their waveforms from the channel run. The DC of every node on a gate's DC path is taken as the trimmed offset of the gate's input node, and that of G_L's hold nodes as vref.
-
-The gate's DC path is a ladder that ends on its input node. On G_L it is the stack. On G_H it runs through the two stack units to the hold node and then through the short pseudo-resistor to the input node, so on the - side only the short pseudo-resistor carries vout's swing. A current into a node of the ladder lifts the gate by that current times the ladder's resistance from that node to the input node. Each unit's resistance, the short pseudo-resistor's included, is its own DC curve averaged over the swing that the unit carries. MA's junction lies across the stack from the gate to the hold node, so its current leaves the ladder at one end and enters it at the other, and it lifts the gate through the stack alone. The junction's conductance in parallel with the stack is left out, which overstates the lift. G_L's hold nodes sit on vref through the switched-on pfet, so no offset is counted there. The lift is a first-order figure from each unit's small-signal resistance, so it overstates lifts of more than a few tens of millivolts, where the units conduct more. G_H's loop turns each gate's lift into vout one for one, and G_L's lift reaches vout through G_H, by the ratio that one gl_trim step shows. The bench prints these figures for each gate (gh_p, gh_n, gl_p and gl_n):
+Each junction is replayed alone with the kit's device and diode models, a million times slower and with gmin at 1e-21 S, so that only its quasi-static current is left. Its nets carry their waveforms from the channel run, with every stack node's DC taken as its input node's trimmed offset and the hold node's as vref. A current into a stack node lifts the gate by that current times the stack's resistance from that node to the input node, and each unit's resistance is its DC curve averaged over the swing that the unit carries. A leakage into G_H's hold node moves it by the current times the resistance of the hold pseudo-resistor at its swing, and MA is replayed once more with that offset to give the pull on the gate. G_L's hold nodes sit on vref through the switched-on pfet, so no offset is counted there. The lift is a first-order figure from each unit's small-signal resistance, so it overstates lifts of more than a few tens of millivolts, where the units conduct more. G_H's loop turns each gate's lift into vout one for one, and G_L's lift reaches vout through G_H, by the ratio that one gl_trim step shows. The bench prints these figures for each gate (gh_p, gh_n, gl_p and gl_n):
 
 | figure | meaning |
 |---|---|
 | {gate}_device_mv | lift from the device junctions on the gate |
 | {gate}_well_mv | lift from the wells on the gate |
 | {gate}_inner_mv | lift from the junctions and wells on the stack's inner nodes |
-| {gate}_hold_mv | lift from the junctions and wells on the hold node (G_H only) |
+| {gate}_hold_mv | lift from MA's pull by the hold node's offset (G_H only) |
 | {gate}_gate_mv | the gate's whole lift |
 | {gate}_vout_mv | the gate's share of vout's shift |
 | shift_mv | vout's shift from all four gates (hold_shift_mv) |
 
-The currents behind each part are printed as {gate}_device_fa, {gate}_well_fa, {gate}_inner_fa and, for G_H, {gate}_hold_fa. For G_H the bench also prints the short pseudo-resistor's resistance at its swing as {gate}_hold_ohm and the hold node's offset from its input node as {gate}_hold_offset_mv. Each unit's resistance and every junction's current are printed as the bench runs. The level of MC's floating middle node is taken from the channel run, where gmin sets it, so its share of the hold node's leakage is approximate. Figures from the sign-off run of the earlier bench, which counted MA's junction alone (extracted core):
+The currents behind each part are printed as {gate}_device_fa, {gate}_well_fa, {gate}_inner_fa and {gate}_pull_fa, and for G_H the hold node's leakage, drive resistance and offset as {gate}_hold_fa, {gate}_hold_ohm and {gate}_hold_offset_mv. The level of MC's floating middle node is taken from the channel run, where gmin sets it, so its share of the hold node's leakage is approximate. Figures from the sign-off run (extracted core, no mismatch):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| residual current into G_H's + gate | -3.6e-20 A | 7.0e-20 A | -6.8e-18 A |
-| residual current into G_H's vout gate | -4.8e-18 A | 3.2e-20 A | -1.2e-15 A |
-| G_H's vout gate's swing, and what is left of it against its hold node | 10.2 mV, 0.37 mV | 9.5 mV, 0.30 mV | 11.0 mV, 6.98 mV |
-| G_H's vout stack at its swing | 4.0e13 ohm | 1.6e15 ohm | 3.8e11 ohm |
-| vout's shift from G_H's vout gate | +0.19 mV | -0.05 mV | +0.46 mV |
-| vout's shift from G_L's gates, largest | 0.001 mV | 0.001 mV | 0.001 mV |
-| vout's shift, all four gates (hold_shift_mv) | 0.19 mV | 0.02 mV | 0.45 mV |
+| leakage of the nwell on each G_H gate, and on its stack's inner node | 0.15 fA, 0.31 fA | 0.0013 fA, 0.0026 fA | 73 fA, 145 fA |
+| G_H's + stack and vout stack at their swings | 3.0e13, 4.0e13 ohm | 9.8e14, 1.6e15 ohm | 2.9e11, 3.7e11 ohm |
+| lift of G_H's + gate, and of its vout gate | -9.31 mV, -13.26 mV | -2.58 mV, -4.58 mV | -42.25 mV, -57.46 mV |
+| lift of G_L's gates, larger (its share of vout) | -107 mV (0.020 mV) | -27 mV (0.006 mV) | -528 mV (0.087 mV) |
+| vout's shift from the device junctions alone, largest gate | 0.20 mV | 0.19 mV | 0.009 mV |
+| vout's shift, all four gates (hold_shift_mv) | 3.94 mV | 2.00 mV | 15.16 mV |
 
-The vout gate's residual current is mostly the static part: its junction sees the node's trimmed offset (up to half a trim step) against a hold node on vref, and MA's junction conducts 1.9e-12 S at ff_hot. At ff_hot the short pseudo-resistor's corner comes near f0, so the hold node follows only part of the gate's swing, but the stack conducts most there.
+**The sustained-tone row is missed.** Each W 8 pfet's nwell leaks to the substrate, and the leakage of the nwells on each G_H gate and on its stack's inner node lifts the gate by 10 mV at tt and 45 mV at ff_hot. The two gates lift nearly alike, but gn's stack carries vout's swing and gp's does not, which changes its resistance by about a third, so vout's mean moves by the difference under a tone that lasts longer than the stacks' time constant (seconds at tt, about 0.2 s at ff_hot). The benches' netlists carry no well diodes, so no simulated row sees this shift; on silicon it adds to vout's held offset, at the HD2 budget's 0.5% to 0.9% a millivolt. The row stands in signoff/pending with its figure, and doc/failures.rst records three attempts at it, the last of which met it but broke the binding HD2 rows at ff_hot.
 
-The long form is the sustain bench (`make hold`, outside CI): 0.5 Vpp at f0 from the release of a settle pulse, held for 300 periods, with vout's and vx's means and HD2 over windows of 10 periods in build/hold/sustain.csv and sustain.png. It runs with gmin at 1e-15 S at ff_hot, where the stacks conduct more than that, and at the benches' 1e-13 S at tt and ss_cold, where a lower gmin leaves the stacks' inner nodes undefined (doc/failures.rst). Figures from `make hold` on 2026-12-23 (extracted core):
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| gmin | 1e-13 S | 1e-13 S | 1e-15 S |
-| vout's mean, periods 10 to 20 after the release | +3.12 mV | +0.52 mV | +3.88 mV |
-| vout's mean, last 10 periods | +2.51 mV | +0.16 mV | +1.43 mV |
-| vout's mean, change over the last 100 periods | -0.22 mV | -0.13 mV | +0.003 mV |
-| vx's mean, last 10 periods | +19.5 mV | +8.0 mV | +13.7 mV |
-| HD2, periods 10 to 20 after the release | 2.11% | 0.42% | 2.91% |
-| HD2, last 10 periods | 1.69% | 0.60% | 1.37% |
-
-No gate takes up charge from the tone any more: at ff_hot, where the stacks settle within about 0.1 s, vout's mean stands still over the last 100 periods, where the old switches moved it to 21 mV below vref. What the record does show is the release of settle. The switches' charge injection and the tone's onset leave vout 2 to 4 mV above its trimmed value, and vout then relaxes towards the held state with the time constant of G_H's stacks: within about 50 ms at ff_hot, over seconds at tt and over minutes at ss_cold. Until it has, HD2 at 0.5 Vpp sits above its held-state value, 2.1% at tt and 2.9% at ff_hot in the first periods after the release of this run (no mismatch). The HD2 row is judged in the held state, which the channel reaches after that time; a tone that starts within it meets the released channel (doc/datasheet.rst, section Gate hold).
+@SUSTAIN@
 
 ## Results
 
@@ -136,7 +130,7 @@ model/sinh_bandpass.va is a Verilog-A module of the channel's two node equations
     CL dvout/dt  =  GLf (vx_l - vos_l) - GLd vout_l - goL vout - IbN sinh((vout - vcentre)/UT)
     out - outref =  abuf vout + vos_buf
 
-where vout_h, vx_h, vx_l and vout_l are the OTAs' inputs one current-mirror pole later. That lag is under a degree at f0, but vx and vout are in quadrature there, so it takes about 3% of the damping away (doc/failures.rst). The wiring couples vx into G_H's + gate (1.3 fF, against 0.07 fF into its - gate), and G_H's pair turns that into a current in phase with vx: ahx is that divider, the gain from vx to G_H's + gate less the gain to its - gate, and gmH ahx vx acts on vx as a negative conductance of about 0.5 nS. goH is G_H's own output conductance. No conductance or gain of the model is held to a sign; its capacitances must be positive.
+where vout_h, vx_h, vx_l and vout_l are the OTAs' inputs one current-mirror pole later. That lag is under a degree at f0, but vx and vout are in quadrature there, so it takes about 3% of the damping away (doc/failures.rst). The wiring couples vx into G_H's + gate (0.14 fF behind the vss lane that shields it, 1.30 fF before), and G_H's pair turns that into a current in phase with vx: ahx is that divider, the gain from vx to G_H's + gate less the gain to its - gate, and gmH ahx vx acts on vx as a negative conductance of about 0.05 nS. goH is G_H's own output conductance. No conductance or gain of the model is held to a sign; its capacitances must be positive.
 
 The model bench (`python3 -m sinh_bandpass.model`, a command bench of signoff/sinh_bandpass.toml) fits every parameter at the run's corner from simulations, with no value typed in:
 
@@ -152,40 +146,40 @@ The model bench (`python3 -m sinh_bandpass.model`, a command bench of signoff/si
 | abuf, vos_buf, vshift | buffer with the next channel's 3 pF on each output |
 | C1, CT, CL | the extracted core's capacitors (MIM units and wiring) at 1 kHz, plus the device capacitance that the blocks show at vx and vout (both OTA outputs, the sinh element, the buffer's input) |
 
-The bench then runs the whole channel with the extracted core (trim, f0, then nine tones from 5 mVpp to 0.5 Vpp in 5 dB steps at f0, 20 periods each, the fundamental over the last 10) and the model in the same way, and prints error_db, the largest gap between the two gain curves, with every parameter as a figure of its own. Figures from `make fit` (the model bench at all three corners) on 2026-12-23, with the gate hold and the extracted core:
+The bench then runs the whole channel with the extracted core (trim, f0, then nine tones from 5 mVpp to 0.5 Vpp in 5 dB steps at f0, 20 periods each, the fundamental over the last 10) and the model in the same way, and prints error_db, the largest gap between the two gain curves, with every parameter as a figure of its own. Figures from `make fit` (the model bench at all three corners) on 2026-12-24, with the extracted core:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest gap between the model's and the channel's gain curves | 0.09 dB | 0.06 dB | 0.19 dB |
-| compression, model | 12.34 dB | 12.29 dB | 11.62 dB |
-| compression, channel with the extracted core | 12.34 dB | 12.27 dB | 11.78 dB |
-| f0, model and channel | 1013 Hz, 974 Hz | 835 Hz, 803 Hz | 1163 Hz, 1122 Hz |
-| Q, model | 3.10 | 2.95 | 3.14 |
-| largest error of the fitted sinh describing function | 3.6% | 6.3% | 1.4% |
+| largest gap between the model's and the channel's gain curves | 0.05 dB | 0.09 dB | 0.13 dB |
+| compression, model | 11.73 dB | 11.77 dB | 10.93 dB |
+| compression, channel with the extracted core | 11.79 dB | 11.83 dB | 11.06 dB |
+| f0, model and channel | 979 Hz, 979 Hz | 808 Hz, 806 Hz | 1125 Hz, 1129 Hz |
+| Q, model | 2.82 | 2.71 | 2.85 |
+| largest error of the fitted sinh describing function | 3.3% | 5.7% | 1.4% |
 
-The two halves of the sinh element have different source slopes, and one UT takes the compromise between them, which is the error in the last line. The model's f0 follows the channel's within 0.4% at the three corners (bench figure f0_gap_pct). It ran 4% above it after the gate hold was added, because the model took G_H's gates' gain from vout 8% above the channel's (0.0930 against 0.0861 at tt, from an .ac of the channel with vx and vout driven), so GH came out at 31.3 nS against the channel's 28.7 nS. Two things made that gain. The hold copy (1 unit from the gate's input node, 10 to vss) hangs on the same input node as the gate's coupling unit, and the model read the coupling unit off the input node's capacitance, so it took 116 fF for a 58 fF unit and folded -85 fF onto each G_H gate, where -43 fF would have given the block's gain. And the wide stack (four transistors of about 30 fF in series, 7.4 fF across, 11% of the gate's coupling) was folded onto the gate as well, where the wiring on the stack's inner nodes (12 fF on the node between its two units) takes 1.9% of the gate's gain in the extracted core; the fold could not see that, and it gave 0.0875 where the channel has 0.0861. With each stack transistor on its own nodes and the gates' other devices to ground (about 34 fF on each G_H gate), the network gives 0.0860. What is left comes from the drawn devices, which the blocks do not have: G_H's pair is drawn as four fingers of W 1 where the block has one device of W 4, and with the extracted devices its gm per gate volt comes out 1.1% lower, so GH is 1.0% above the channel's; and the blocks' devices at vout show 48 fF more than the drawn ones (6.550 pF against 6.502 pF on vout for the channel without its wiring, schematic against extracted), which puts CL 0.7% above the channel's (7.17 pF against 7.12 pF). The two cancel in f0. The sinh fit is made about vref, where the trim holds vout, since the channel's vout sits 6 to 9 mV below the sinh element's zero-current point: fitted about that point, the slope at vref came out 2% above the block's, which took 0.13 dB off the model's gain at small levels once f0 and goH were right. The model has no attenuator corners, no gate holds, no mismatch and no input current. Its parameters are listed at each corner in doc/datasheet.rst.
+The two halves of the sinh element have different source slopes, and one UT takes the compromise between them, which is the error in the last line. The model's f0 follows the channel's within 0.4% at every corner (bench figure f0_gap_pct). It ran 4% above it after the gate hold was added, because the model read G_H's coupling unit off the capacitance at the gate's input node, which also carries the hold copy's unit, and folded the wide stack onto the gate (doc/failures.rst). Each stack transistor is now a capacitor on its own nodes, and each gate's other devices a capacitance to ground (about 34 fF on each G_H gate). What remains comes from the drawn devices, which the blocks do not have: GH runs 1.0% and CL 0.7% above the channel's, and the two cancel in f0. The sinh fit is made about vref, where the trim holds vout, because the channel's vout sits 6 to 9 mV below the sinh element's zero-current point. The model has no attenuator corners, no gate holds, no mismatch and no input current. Its parameters are listed at each corner in doc/datasheet.rst.
 
-**Planted model-stage fault.** tests/faults/gl_vout_attenuator_1_104.patch builds G_L's vout attenuator 1:104 instead of 1:504, in the schematic and in the layout, and spec:compression_db must catch it. The model bench run by hand on a patched copy (`signoff sim signoff/sinh_bandpass.toml model --corner tt`, 2026-12-23, with the gate hold) fits GLd at 24.2 nS instead of 6.77 nS, and its compression falls from 12.34 dB to 5.74 dB, by 6.6 dB. The channel's falls from 12.34 dB to 5.81 dB, and the model still follows it within 0.18 dB.
+**Planted model-stage fault.** tests/faults/gl_vout_attenuator_1_104.patch builds G_L's vout attenuator 1:104 instead of 1:504, in the schematic and in the layout, and spec:compression_db must catch it. The model bench run by hand on a patched copy (`signoff sim signoff/sinh_bandpass.toml model --corner tt`, 2026-12-24) fits GLd at 23.9 nS instead of 6.68 nS, and its compression falls from 11.73 dB to 5.49 dB, by 6.2 dB. The channel's falls from 11.79 dB to 5.59 dB, and the model still follows it within 0.10 dB.
 
 ## Long records on the model
 
 Two records run on the model only, outside CI, from the parameters that `make fit` leaves in build/model/fit (the targets run it when its inputs have changed). Both print their progress and figures as they run.
 
-`make sweep` runs tones at each corner's f0 from 0.5 mVpp to 0.5 Vpp in 2 dB steps (20 periods each, the fundamental over the last 10) and writes build/sweep/sweep.csv and sweep.png. Figures from the run on 2026-12-23:
+`make sweep` runs tones at each corner's f0 from 0.5 mVpp to 0.5 Vpp in 2 dB steps (20 periods each, the fundamental over the last 10) and writes build/sweep/sweep.csv and sweep.png. Figures from the run on 2026-12-24:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain at f0, 0.5 mVpp | 4.44 dB | 3.78 dB | 4.36 dB |
-| compression, 5 mVpp to 0.5 Vpp | 12.34 dB | 12.29 dB | 11.62 dB |
-| compression, 0.5 mVpp to 0.5 Vpp | 12.36 dB | 12.31 dB | 11.64 dB |
+| gain at f0, 0.5 mVpp | 3.91 dB | 3.32 dB | 3.76 dB |
+| compression, 5 mVpp to 0.5 Vpp | 11.73 dB | 11.77 dB | 10.93 dB |
+| compression, 0.5 mVpp to 0.5 Vpp | 11.75 dB | 11.79 dB | 10.94 dB |
 
 Below 5 mVpp the channel is linear within 0.02 dB.
 
-`make burst` drives the model at tt with a tone at f0 whose level follows ten syllable-like bursts (50 ms to 200 ms long, 20 ms to 150 ms apart, peaks spread over 40 dB from 5 mVpp to 0.5 Vpp, 5 ms raised-cosine ramps, a floor 50 dB below the top, seed 2026) over 2.4 s, and plots the input and output envelopes against time in build/burst/burst.png. In the run on 2026-12-23 the bursts' 40 dB of input range left 27.7 dB at the output. On the largest burst the output envelope reached 90% of its level 3.4 ms after the onset ramp began (the input ramp alone takes 4.0 ms) and fell to 10% 5.9 ms after the offset ramp began (4.1 ms for the input).
+`make burst` drives the model at tt with a tone at f0 whose level follows ten syllable-like bursts (50 ms to 200 ms long, 20 ms to 150 ms apart, peaks spread over 40 dB from 5 mVpp to 0.5 Vpp, 5 ms raised-cosine ramps, a floor 50 dB below the top, seed 2026) over 2.4 s, and plots the input and output envelopes against time in build/burst/burst.png. In the run on 2026-12-24 the bursts' 40 dB of input range left 28.3 dB at the output. On the largest burst the output envelope reached 90% of its level 3.4 ms after the onset ramp began (the input ramp alone takes 4.0 ms) and fell to 10% 5.7 ms after the offset ramp began (4.1 ms for the input).
 
 ## Layout
 
-The core (G_H and G_L with their attenuators, stacks, gate switches and hold networks, the sinh element with its replicas, and C1, Cw and CL) is drawn by one Magic script, layout/core.tcl, from the kit's device generators. Its area is 123,270 um² (407 um by 303 um, the LVS figure core.area_um2 of `signoff run signoff/core.toml`); the hold devices went into space that the floorplan had left empty.
+The core (G_H and G_L with their attenuators, stacks, gate switches and hold networks, the sinh element with its replicas, and C1, Cw and CL) is drawn by one Magic script, layout/core.tcl, from the kit's device generators. Its area is 124,490 um² (407 um by 306 um, the LVS figure core.area_um2 of `signoff run signoff/core.toml`); the line of settle_gh to G_H's gate-side switches took one more routing track.
 
 ![core layout](doc/core_layout.png)
 
@@ -229,7 +223,7 @@ The tests of the measurement code and the trim program run with:
 | gh_trim[4:0], gl_trim[4:0] | static inputs | offset binary, code 16 is near zero |
 | probe | static input | high puts vx on out for the trim |
 | probe_ref | static input | high puts vref on out through out's own follower for the trim, whatever probe is |
-| settle | static input | high resets every floating gate and holds C1 on vref |
+| settle | static input | high resets every floating gate and holds C1 on vref; on its fall G_H's gates are released first, the rest once that phase has crossed mid-supply |
 
 The channel has no logic. Its codes, probe, probe_ref and settle are static levels from the SoC's register file, so the logic checks of a mixed-signal macro (a reset test, a digital flow and a planted logic fault) do not apply to it.
 
@@ -237,28 +231,40 @@ The channel has no logic. Its codes, probe, probe_ref and settle are static leve
 
 Hold settle high for at least 5 ms after the channel is enabled, after every change of fcode and after every change of a trim code. At fcode 1, G_H slews vx from a rail to vref with a quarter of its tail (about 1.6 ms by hand estimate), and the powerup bench checks the 5 ms pulse with vx starting on either rail. While settle is high the floating gates sit on their nodes, and the input switch holds C1 on vref so that a tone at vin stores no charge on them.
 
-The production trim (`python3 -m sinh_bandpass.tester`) runs at 27 C with vin at vref and reads only pins, with settle high for every reading. At DC vx sits one G_L offset away from vout, so gl_trim nulls vx against vout: the tester reads out once with probe low (vout, which gl_trim does not move) and then, with probe high, searches gl_trim for the same reading (vx), so the follower's own offset drops out. The G_H search works the same way against vref. The tester reads out once with probe_ref high (vref through out's follower, which gh_trim does not move) and then, with probe and probe_ref low, searches gh_trim for the same reading (vout), and of the last code below it and the next code up it keeps the one nearer, so vout ends within half a step (about 0.3 mV) of vref. The mismatch between out's follower and the replica on outref therefore stays out of vout. The tester writes both codes and reports the untrimmed offset (out - outref at code 16) and the residual (vout's reading less vref's, both through out's follower). Every bench runs the same search in its own deck (benches/trim.ctl) before it measures.
+The production trim (`python3 -m sinh_bandpass.tester`) runs at 27 C with vin at vref and reads only pins, with settle high for every reading. At DC vx sits one G_L offset away from vout, so gl_trim nulls vx against vout: the tester reads out once with probe low (vout, which gl_trim does not move) and then, with probe high, searches gl_trim for the same reading (vx), so the follower's own offset drops out. The G_H search works the same way against vref. The tester reads out once with probe_ref high (vref through out's follower, which gh_trim does not move) and then, with probe and probe_ref low, searches gh_trim for the same reading (vout), and of the last code below it and the next code up it keeps the one nearer, so vout ends within half a step (about 0.3 mV) of vref. The mismatch between out's follower and the replica on outref therefore stays out of vout. The tester writes both codes and reports the untrimmed offset (out - outref at code 16) and the residual (vout's reading less vref's, both through out's follower). The decks run the same search (benches/trim.ctl) before they measure, and the levels bench runs the tester's own code in its session.
 
-The trim bench then reads vout - vref at the run's temperature twice: at the operating point with settle low, which is where the gates settle on their stacks and holds (the held state), and averaged 4 ms after a 5 ms settle pulse. The offset figure is the worse of the two. It also prints the mismatch of the two followers (follower_mismatch_mv, out - outref with probe_ref high), the released reading through out's follower (released_follower_mv, out after the pulse less vref's reading through it), and how many steps each code keeps from its rails (trim_code_margin, at least 2).
+The trim bench then reads vout - vref at the run's temperature twice: at the operating point with settle low, which is where the gates settle on their stacks and holds (the held state), and averaged 4 ms after a 5 ms settle pulse that falls in 100 ns. The offset figure is the worse of the two. It also prints the mismatch of the two followers (follower_mismatch_mv, out - outref with probe_ref high), the released reading through out's follower (released_follower_mv, out after the pulse less vref's reading through it), and how many steps each code keeps from its rails (trim_code_margin, at least 2).
 
 ## Simulation settings
 
 Every bench runs with `gmin=1e-13`, Gear integration and a truncation error tolerance of 1 (`trtol=1`, ngspice's default is 7). ngspice finds no DC operating point for the channel with the gate switches open at a smaller gmin at tt and ss_cold, because the gates, hold nodes and stacks then have less than 1e-14 S to the rest of the circuit. Every junction on a floating gate sits between stack or hold nodes, so gmin shunts the stacks (about 1e13 ohm per junction) but pulls no gate towards a rail. It also adds to MA's junction, so the held state of the benches sits a little further towards the hold node than silicon's. Because gmin shunts every stack, the powerup bench's run without a settle pulse shows a faster recovery than the real stacks, whose resistance reaches 1e14 to 1e15 ohm at tt and ss; the hold bench therefore takes its junctions and stacks from the kit's models with no gmin to speak of (section Gate hold).
 
-The levels bench and the hold bench run their tones from the held state: the operating point with settle low, where the gates sit on their stacks and holds. The release bench, the step bench and the powerup bench start from the operating point with settle high and give the 5 ms settle pulse. The operating points with settle low (the f0 search, the held-state tones and the trim program's settled reading) run at a gmin of 2e-13 S, because at 1e-13 S KLU missed one of them in one ss_cold mismatch sample and Sparse 1.3 in four others, while both found all of them at 2e-13 S. All three use Sparse 1.3 there. KLU at 2e-13 S ran the levels deck at tt in 59 s against Sparse 1.3's 84 s, but it missed the held state of one ss_cold sample of the 60, so the tones stay on Sparse 1.3. At ss_cold the held state carries about a millivolt of uncertainty between the two solvers (doc/failures.rst).
+The levels bench (`python3 -m sinh_bandpass.levels`) runs in one ngspice session per run. It trims the channel with the production search at 27 C, finds f0 at the run's temperature with the gates released (benches/f0.ctl, as every deck does), and then runs three tones at f0:
 
-The tighter truncation error tolerance makes the integrator step into the settle release in shorter steps; with the default one, one ss_cold mismatch sample of the levels bench stopped there (doc/failures.rst). `noopiter` starts each operating point with gmin stepping, because the direct Newton iteration failed at every operating point of the trim and levels logs that were read; on three operating points of the trim deck at tt it gave the same vout within 1 nV in 16% less time. `klu` selects ngspice's KLU sparse solver in place of Sparse 1.3; on the levels deck at tt it ran 12% faster and moved vout's mean over the last 10 periods by 6 uV.
+| tone | starts from | length | points a period | read |
+|---|---|---|---|---|
+| 5 mVpp | the held state | 10 periods | 64 | fundamental over periods 5 to 10 |
+| 0.5 Vpp | the held state | 25 periods | 96 | harmonics and vout's mean over periods 15 to 25 |
+| 0.5 Vpp, present 0.5 ms before settle falls | the trimmed state, settle high | 20 periods after the release | 96 | HD2 and vout's mean over periods 10 to 20 after the release |
+
+The held state is the operating point with settle low, where the gates sit on their stacks and holds. A tone from it settles within its first five periods at tt and ss_cold, where a read over periods 5 to 15 stood within 0.03 mV and 0.013 points of HD2 of a read over periods 30 to 40 on three mismatch samples each. At ff_hot the stacks keep moving vout's mean, by about 0.006 mV a period even at period 40, so the read starts at period 15: over periods 15 to 25 vout's mean stood within 0.12 mV and HD2 within 0.08 points of the 40-period read on three samples (`make long-read`, 2026-12-24, extracted core). It prints compression_db, thd_pct, hd2_pct, held_mv (vout's mean over the read), drift_mv (the change of that mean between the two halves of the read), release_hd2_pct, release_mv and trimmed_mv (vout before the release). The step bench and the powerup bench start from the operating point with settle high and give the 5 ms settle pulse.
+
+The trim program and the levels bench start every operating point from the channel's own mid-scale solution with settle high, written into their deck as a `.nodeset` for every node inside the channel, the devices' inner body nodes included. From no guess each operating point takes about a thousand iterations of gmin stepping (0.9 s with the extracted core); from the guess Newton converges in 10 to 20. The trim DACs' nodes are left out of the guess, because their bit lines swing from rail to rail between codes, and so are the bench's own nodes, which KLU cannot hold. The trim readings run at a tolerance of 2e-4, five times ngspice's default, because from so near a start Newton otherwise stops about 17 uV short of the solution that gmin stepping finds; at 2e-4 the two agree to the printed digit. Where Newton from the guess fails, the reading falls back to gmin stepping at the default tolerance.
+
+The operating points with settle low (the f0 search, the held-state tones and the trim program's settled reading) run at a gmin of 2e-13 S, because at 1e-13 S KLU missed one of them in one ss_cold mismatch sample and Sparse 1.3 in four others, while both found all of them at 2e-13 S. The f0 search and the settled reading use Sparse 1.3. The held-state tones run on KLU, which is about a fifth faster there, and run again on Sparse 1.3 where KLU misses the held state. The release tone and the trim program's settle pulse run on Sparse 1.3, because KLU stalled at steps of a few ns after the release in one ss_cold sample. At ss_cold the held state carries a few tenths of a millivolt of uncertainty between solvers and starting points (doc/failures.rst).
+
+`noopiter` starts each operating point of the decks with gmin stepping, because the direct Newton iteration from no guess failed at every operating point of the trim and levels logs that were read. `klu` selects ngspice's KLU sparse solver in place of Sparse 1.3 for everything else.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells: pseudo_res, pseudo_res_wide, gate_switch, ota_gh, ota_gl, sinh_gm, trim_dac, bias_mirror, buffer, input_switch |
+| xschem | leaf cells: pseudo_res, pseudo_res_wide, gate_switch, ota_gh, ota_gl, sinh_gm, trim_dac, bias_mirror, buffer, input_switch, settle_phase |
 | spice | core.spice (the drawn core's schematic), sinh_bandpass.spice |
 | layout | core.tcl, the Magic script that draws the core; picture.py, which renders doc/core_layout.png |
-| benches | ngspice decks of the channel benches and of each block, their post scripts, the trim search |
+| benches | ngspice decks of the channel benches and of each block, their post scripts, the trim search (trim.ctl), the f0 search (f0.ctl) and the codes written again after a reset (codes.ctl) |
 | model | sinh_bandpass.va, the behavioural model in Verilog-A |
-| sinh_bandpass | Python measurement code, the trim program, the model bench (model.py), the hold bench (hold.py), the sustained-tone record (sustain.py) and the long records on the model (records.py) |
+| sinh_bandpass | Python measurement code (measure.py), the ngspice runs that several benches share (simulation.py), the trim program (tester.py), the levels bench (levels.py), the model bench (model.py), the hold bench (hold.py), the sustained-tone record (sustain.py) and the long records on the model (records.py) |
 | tests | pytest cases, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | the two sign-off configurations (core.toml, sinh_bandpass.toml), the locked limits and the pending list |
 | crossings | the configuration of the crossing runs, outside CI |
