@@ -1,6 +1,5 @@
 # Levels bench: compression and distortion at f0
 
-import argparse
 import os
 import sys
 import time
@@ -127,24 +126,16 @@ def release_figures(folder, f0, falls):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Trims the channel and reads its tones at f0.")
-    parser.add_argument("--root", default=os.getcwd())
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    parser = tester.bench_parser("Trims the channel and reads its tones at f0.")
     parser.add_argument("--large-periods", type=int, default=LARGE_PERIODS,
                         help="periods of the large held-state tone, read over its last ten")
     parser.add_argument("--fcode", type=int, default=4, choices=range(1, 8),
                         help="frequency code after the trim, which runs at code 4")
     parser.add_argument("--gh-step", type=int, default=0,
                         help="steps added to gh_trim after the search, as a later change of code")
-    args = parser.parse_args()
+    args = tester.bench_arguments(parser)
     if args.large_periods < LARGE_PERIODS:
         parser.error(f"the large tone needs at least {LARGE_PERIODS} periods")
-    if not args.header or not args.netlist or args.vdd != args.vdd or args.temp != args.temp:
-        parser.error("needs the header, netlist, supply and temperature (SIGNOFF_* variables)")
     root = os.path.abspath(args.root)
     folder = os.path.abspath(args.folder)
 

@@ -321,17 +321,27 @@ def guessed_session(deck, log, root, header, netlist, temp, **deck_options):
     return session, len(guess)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Trims one channel on its pins and reports the offsets.")
+def bench_parser(description):
+    """The arguments of a bench run, which signoff gives in SIGNOFF_* variables."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--root", default=os.getcwd())
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    return parser
+
+
+def bench_arguments(parser):
     args = parser.parse_args()
     if not args.header or not args.netlist or args.vdd != args.vdd or args.temp != args.temp:
         parser.error("needs the header, netlist, supply and temperature (SIGNOFF_* variables)")
+    return args
+
+
+def main():
+    args = bench_arguments(bench_parser("Trims one channel on its pins and reports the offsets."))
 
     root = os.path.abspath(args.root)
     deck = os.path.join(args.folder, "trim.sp")
