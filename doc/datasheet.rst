@@ -66,7 +66,9 @@ change of fcode and after every change of a trim code. While settle is high
 every floating gate sits on its node, and the input switch holds C1's plate
 on vref, so a tone already present at vin stores no charge on the gates. While
 settle is low every gate switch is held where its gate sits, so a tone
-feeds the gates no charge (section Gate hold). A floating gate that is
+feeds the gates no charge (section Gate hold). Settle may fall as fast as a
+register drives it; the channel releases G_H's gates first and the rest
+after them by itself. A floating gate that is
 disturbed without a settle pulse returns through its pseudo-resistor stack
 in seconds to hours.
 
@@ -88,7 +90,7 @@ settle high for every reading:
 
 The production program is ``python3 -m sinh_bandpass.tester``, and every bench
 runs the same search before it measures. After the trim at 27 C the offset of
-vout stays within 6.5 mV over 0 C to 70 C (trim bench, 20 samples at
+vout stays within 2.8 mV over 0 C to 70 C (trim bench, 20 samples at
 each corner, extracted core).
 
 Centre frequency codes
@@ -142,9 +144,10 @@ HD2 budget
 HD2 at 0.5 Vpp follows the distance between vout's mean and the null of the
 sinh element's second harmonic, which lies below its zero-current point
 because the pfet half's source slope is about 10% steeper than the nfet's.
-The pfet replica's 24 copies put that null near vref, the G_H trim puts vout
-within half a step of vref through one follower, and the gate hold keeps
-vout there under a sustained tone. The table below takes each term at each
+The pfet replica's 24 copies put that null near vref, and the G_H trim puts
+vout within half a step of vref through one follower. Under a tone sustained
+for longer than the stacks' time constant, the stack wells' leakage moves vout
+further, by the hold bench's figure in the table (section Gate hold). The table below takes each term at each
 corner from the sign-off run with the extracted core: the null, the floor and
 the slope come from a fit of HD2 against vout's held offset over the 21 runs
 (nominal and 20 samples) of the levels bench, of the form

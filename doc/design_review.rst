@@ -347,8 +347,10 @@ the drawing of the four leaves that are still schematics.
      - CI four times slower
      - The trim program and the levels bench start every operating point
        from the channel's own mid-scale solution, the held-state tone is read
-       after five periods, the release bench is folded into the levels
-       bench, and the power-up bench no longer repeats its search.
+       over periods 15 to 25 at 96 points a period, the release bench is
+       folded into the levels bench, and the power-up bench no longer repeats
+       its search. .ci/run took 12 min 31 s on a clean clone, about 5,300
+       core-seconds.
      - .ci/run time and each bench's run time in the README
    * - F21
      - The trim DACs, the bias mirror, the buffer and the input switch are
@@ -399,8 +401,9 @@ the drawing of the four leaves that are still schematics.
        criterion is wrong for HD2.
      - Done criterion unreachable as planned
      - The release is read in the levels bench, which already trims and
-       finds f0. The held-state tone is read after five periods, checked
-       against a 40-period read on three samples at each corner.
+       finds f0. The held-state tone is read over periods 15 to 25, which
+       stood within 0.12 mV of a 40-period read on three samples at ff_hot,
+       where the stacks still move vout's mean.
      - ``make long-read``, CI time
    * - F27
      - goH's negative sign is physical: wiring couples vx into G_H's + gate.

@@ -45,7 +45,7 @@ MA's junction conducts about as much as a stack, so what is left across it still
 
 The settle pin drives a small driver in the channel (settle_phase, four inverters), which releases the gates in two phases. settle_gh, a buffered copy of settle, opens G_H's two gate-side fets (MA) first, while vout still sits on its trimmed value. settle_late follows once settle_gh has crossed mid-supply, where those fets are already off, and opens every other switch, G_L's holds and the input switch. Their charge then disturbs vx and vout only for a moment, because G_H's gates, which set vout's DC, are frozen by then. With one phase, the switches on vout and vx pulled vout about 0.3 mV low before G_H's vout gate froze, and the loop then held vout 3.2 mV above its trim for seconds after every settle pulse (doc/failures.rst). The phases close in the same order when settle rises. The driver's nets carry estimated wiring (20 fF on settle_gh, 50 fF on settle_late), and settle reaches the pin in 100 ns in the benches, as from a register.
 
-With a 0.5 Vpp tone present while settle falls, HD2 over periods 10 to 20 after the release is a row of the project's own (release_hd2_pct, at most 2% over 20 samples at every corner), read by the levels bench from the same trim and f0 as its held-state tones, and vout's mean over those periods is the tone_release_offset_mv row. @RELEASE_SENTENCE@
+With a 0.5 Vpp tone present while settle falls, HD2 over periods 10 to 20 after the release is a row of the project's own (release_hd2_pct, at most 2% over 20 samples at every corner), read by the levels bench from the same trim and f0 as its held-state tones, and vout's mean over those periods is the tone_release_offset_mv row. Over 20 samples HD2 after the release reads at most 0.76%, 1.14% and 1.06% at tt, ss_cold and ff_hot, and with no mismatch vout's mean over those periods sits 0.20, 0.16 and 0.64 mV above vref (extracted run of section Results). The release also ran at the corner where its kick is largest, ff devices at 1.98 V and 0 C, at fcodes 1, 4 and 7 and after a change of gh_trim, outside CI (doc/crossings.rst): vout stayed within 0.1 mV of its value before the release and HD2 after it below 0.8%.
 
 ### Sustained-tone figure
 
@@ -82,45 +82,57 @@ The currents behind each part are printed as {gate}_device_fa, {gate}_well_fa, {
 
 **The sustained-tone row is missed.** Each W 8 pfet's nwell leaks to the substrate, and the leakage of the nwells on each G_H gate and on its stack's inner node lifts the gate by 10 mV at tt and 45 mV at ff_hot. The two gates lift nearly alike, but gn's stack carries vout's swing and gp's does not, which changes its resistance by about a third, so vout's mean moves by the difference under a tone that lasts longer than the stacks' time constant (seconds at tt, about 0.2 s at ff_hot). The benches' netlists carry no well diodes, so no simulated row sees this shift; on silicon it adds to vout's held offset, at the HD2 budget's 0.5% to 0.9% a millivolt. The row stands in signoff/pending with its figure, and doc/failures.rst records three attempts at it, the last of which met it but broke the binding HD2 rows at ff_hot.
 
-@SUSTAIN@
+The long form is the sustain bench (`make hold`, outside CI): 0.5 Vpp at f0 from the release of a settle pulse, held for 300 periods, with vout's and vx's means and HD2 over windows of 10 periods in build/hold/sustain.csv and sustain.png. It runs with gmin at 1e-15 S at ff_hot, where the stacks conduct more than that, and at the benches' 1e-13 S at tt and ss_cold, where a lower gmin leaves the stacks' inner nodes undefined (doc/failures.rst). Like every bench, it carries no well diodes. Figures from `make hold` on 2026-12-24 (extracted core, no mismatch):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gmin | 1e-13 S | 1e-13 S | 1e-15 S |
+| vout's mean, periods 10 to 20 after the release | +0.20 mV | +0.15 mV | +0.66 mV |
+| vout's mean, last 10 periods | +0.32 mV | +0.14 mV | +1.03 mV |
+| vout's mean, change over the last 100 periods | +0.04 mV | -0.01 mV | -0.004 mV |
+| vx's mean, last 10 periods | +2.3 mV | -0.7 mV | +8.8 mV |
+| HD2, periods 10 to 20 after the release | 0.34% | 0.61% | 0.88% |
+| HD2, last 10 periods | 0.35% | 0.61% | 1.10% |
+
+No gate takes up charge from the tone, and the release no longer kicks vout: vout's mean starts within 0.7 mV of vref after the release and stands still over the last 100 periods at every corner, where the one-phase release left it 2 to 4 mV above its trim. At ff_hot it rises by 0.4 mV over the first 0.1 s as the stacks settle under the tone.
 
 ## Results
 
-Every figure is taken after the trim at 27 C, at the three sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss devices, high resistors and capacitors, 1.62 V, 0 C; ff_hot: ff devices, low resistors and capacitors, 1.98 V, 70 C). Two runs made them, both on 2026-12-23:
+Every figure is taken after the trim at 27 C, at the three sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss devices, high resistors and capacitors, 1.62 V, 0 C; ff_hot: ff devices, low resistors and capacitors, 1.98 V, 70 C). Two runs made them, both on 2026-12-24:
 
-- extracted: `signoff run signoff/sinh_bandpass.toml --release`, the channel with the drawn core extracted by Magic (capacitance only) and the trim DACs, bias mirror, buffer and input switch as schematics. Its verdict is SIGNOFF OPEN, with thd_pct, locked out of reach, as its only open row.
-- schematic: `signoff sim signoff/sinh_bandpass.toml ac levels release step trim noise supply stability powerup hold --schematic --out build/sch`, every block from its schematic, with no wiring capacitance.
+- extracted: `bash .ci/run` on a clean clone, whose `signoff run signoff/sinh_bandpass.toml` runs the channel with the drawn core extracted by Magic (capacitance only) and the trim DACs, bias mirror, buffer, input switch and settle driver as schematics. Its verdict is SIGNOFF OPEN, with thd_pct (locked out of reach) and hold_shift_mv as its open rows.
+- schematic: `signoff sim signoff/sinh_bandpass.toml ac levels step trim noise supply stability powerup hold --schematic --out build/sch`, every block from its schematic, with no wiring capacitance.
 
-The stability bench builds the G_L follower from the blocks' schematics in both runs, so its two columns are the same. The model bench runs in the extracted run only. Rows with samples give the worst of 20 fixed-seed mismatch samples at each corner; the offset at 0 C and 70 C is the worse of the two temperatures. Compression, THD and HD2 are read from the held state (section Simulation settings). Rows that are not met stand in [signoff/pending](signoff/pending) with their reason.
+The stability bench builds the G_L follower from the blocks' schematics in both runs, so its two columns are the same. The model bench runs in the extracted run only. Rows with samples give the worst of 20 fixed-seed mismatch samples at each corner; the offset at 0 C and 70 C is the worse of the two temperatures. Compression, THD and HD2 are read from the held state, and the release rows over periods 10 to 20 after settle falls with the tone present (section Simulation settings). Rows that are not met stand in [signoff/pending](signoff/pending) with their reason.
 
 | row | limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | status |
 |---|---|---|---|---|---|---|---|---|
-| compression, 5 mVpp to 0.5 Vpp | at least 10 dB | 11.90 dB | 12.30 dB | 11.88 dB | 12.27 dB | 11.25 dB | 11.65 dB | met |
-| THD at 0.5 Vpp | at most 5% | 11.9% | 12.1% | 12.3% | 12.4% | 10.9% | 11.1% | missed, out of reach, pending |
-| HD2 at 0.5 Vpp, worst of 20 samples | at most 2% | 0.92% | 1.37% | 1.83% | 1.05% | 1.46% | 1.65% | met |
+| compression, 5 mVpp to 0.5 Vpp | at least 10 dB | 11.90 dB | 11.80 dB | 11.87 dB | 11.83 dB | 11.25 dB | 11.06 dB | met |
+| THD at 0.5 Vpp | at most 5% | 11.8% | 11.8% | 12.2% | 12.2% | 10.8% | 10.8% | missed, out of reach, pending |
+| HD2 at 0.5 Vpp, worst of 20 samples | at most 2% | 1.21% | 1.48% | 1.57% | 1.56% | 2.01% | 1.09% | met with the extracted core; the schematic misses by 0.01 points in one ff_hot sample |
 | settling after a 20 dB step up | at most 5 periods | 1.44 | 1.44 | 1.38 | 1.38 | 1.69 | 1.69 | met |
-| settling after a 20 dB step down | at most 5 periods | 3.81 | 3.88 | 3.75 | 3.81 | 3.94 | 4.00 | met |
-| offset after the trim at 27 C, worst of 20 samples | at most 10 mV | 2.79 mV | 3.72 mV | 1.11 mV | 1.44 mV | 5.03 mV | 6.95 mV | met |
-| offset at 0 C and 70 C after the trim at 27 C, worst of 20 samples at each | at most 35 mV | 2.62 mV | 3.83 mV | 1.60 mV | 1.69 mV | 5.26 mV | 6.47 mV | met |
-| f0 at fcode 4 | 750 Hz to 1250 Hz | 1093 Hz | 974 Hz | 886 Hz | 803 Hz | 1276 Hz | 1122 Hz | met with the extracted core |
-| Q at fcode 4 | 1.5 to 4 | 2.86 | 2.99 | 2.72 | 2.83 | 2.95 | 3.05 | met |
-| input-referred noise, 100 Hz to 10 kHz | at most 1.5 mVrms | 0.72 mVrms | 0.71 mVrms | 0.68 mVrms | 0.67 mVrms | 0.82 mVrms | 0.81 mVrms | met (.noise estimate) |
-| noise, stretch goal | at most 0.7 mVrms | 0.72 mVrms | 0.71 mVrms | 0.68 mVrms | 0.67 mVrms | 0.82 mVrms | 0.81 mVrms | missed at tt and ff_hot (stretch goal) |
+| settling after a 20 dB step down | at most 5 periods | 3.81 | 3.81 | 3.75 | 3.69 | 3.94 | 3.81 | met |
+| offset after the trim at 27 C, worst of 20 samples | at most 10 mV | 1.41 mV | 1.41 mV | 1.31 mV | 1.42 mV | 1.28 mV | 1.47 mV | met |
+| offset at 0 C and 70 C after the trim at 27 C, worst of 20 samples at each | at most 35 mV | 2.58 mV | 2.36 mV | 1.37 mV | 1.63 mV | 2.68 mV | 2.71 mV | met |
+| f0 at fcode 4 | 750 Hz to 1250 Hz | 1094 Hz | 979 Hz | 887 Hz | 806 Hz | 1277 Hz | 1129 Hz | met with the extracted core |
+| Q at fcode 4 | 1.5 to 4 | 2.86 | 2.82 | 2.72 | 2.69 | 2.95 | 2.84 | met |
+| input-referred noise, 100 Hz to 10 kHz | at most 1.5 mVrms | 0.72 mVrms | 0.73 mVrms | 0.68 mVrms | 0.69 mVrms | 0.82 mVrms | 0.84 mVrms | met (.noise estimate); stretch goal of 0.7 mVrms missed at tt and ff_hot |
 | supply current with iref | at most 1.5 uA | 0.97 uA | 0.97 uA |  |  |  |  | met (tt only) |
-| G_L follower phase margin | at least 60 degrees | 136 | 136 | 130 | 130 | 134 | 134 | met |
-| model against transistors, largest gap | at most 1 dB |  | 0.09 dB |  |  |  |  | met (tt only) |
-| vout offset with a tone at the release (own row) | within 10 mV | 2.15 mV | 3.18 mV | 0.34 mV | 0.55 mV | 1.47 mV | 2.26 mV | met |
-| vout offset after power-up at fcode 1 (own row) | at most 10 mV | 2.17 mV | 3.53 mV | 0.34 mV | 0.72 mV | 0.98 mV | 1.64 mV | met |
-| vout shift under a sustained 0.5 Vpp tone (own row) | at most 1 mV | 0.19 mV | 0.19 mV | 0.11 mV | 0.02 mV | 0.46 mV | 0.45 mV | met |
-| trim code margin, worst of 20 samples (own row) | at least 2 codes | 7 | 6 | 7 | 5 | 8 | 6 | met |
+| G_L follower phase margin | at least 60 degrees | 135 | 135 | 130 | 130 | 134 | 134 | met |
+| model against transistors, largest gap | at most 1 dB |  | 0.05 dB |  |  |  |  | met (tt only) |
+| HD2 over periods 10 to 20 after a release with the tone present, worst of 20 samples (own row) | at most 2% | 0.78% | 0.76% | 1.20% | 1.14% | 1.75% | 1.06% | met |
+| vout's mean over periods 10 to 20 after a release with the tone present (own row) | within 10 mV | 0.20 mV | 0.20 mV | 0.17 mV | 0.16 mV | 0.24 mV | 0.64 mV | met |
+| vout offset after power-up at fcode 1 (own row) | at most 10 mV | 0.23 mV | 0.57 mV | 0.18 mV | 0.22 mV | 0.39 mV | 0.67 mV | met |
+| vout shift under a sustained 0.5 Vpp tone (own row) | at most 1 mV | 3.08 mV | 3.94 mV | 1.67 mV | 2.00 mV | 11.84 mV | 15.16 mV | missed, pending |
+| trim code margin, worst of 20 samples (own row) | at least 2 codes | 5 | 3 | 5 | 3 | 5 | 3 | met |
 
-With no mismatch HD2 is 0.76%, 0.44% and 1.27% with the extracted core at tt, ss_cold and ff_hot, with vout's held mean 1.16, 1.10 and 1.29 mV above vref. Every row is judged on the extracted core. The schematic carries no wiring capacitance, so its f0 runs 10% to 14% above the extracted core's, and at ff_hot it reaches 1276 Hz, above the 1250 Hz limit. f0 was centred with the extracted core (doc/failures.rst), 7% above its lower limit at ss_cold and 10% below its upper limit at ff_hot. The model row compares the behavioural model with the channel at tt (section Behavioural model).
+With no mismatch HD2 is 0.56%, 0.54% and 0.98% with the extracted core at tt, ss_cold and ff_hot, with vout's held mean 0.84, 0.30 and 0.87 mV above vref. Every row is judged on the extracted core. The schematic carries no wiring capacitance, so its f0 runs 10% to 14% above the extracted core's, and at ff_hot it reaches 1277 Hz, above the 1250 Hz limit. f0 was centred with the extracted core (doc/failures.rst), 7% above its lower limit at ss_cold and 10% below its upper limit at ff_hot. Compression keeps 1.06 dB above its limit at ff_hot, after the shield between gp and vx lowered Q (doc/failures.rst). The model row compares the behavioural model with the channel at tt (section Behavioural model).
 
-**THD is out of reach by analysis.** The sinh damper makes third harmonic in proportion to the compression it gives, and the bandpass removes only a part of it. The ideal node equations give THD of at least 10.4% at every design point whose compression reaches 10 dB and whose step down settles within five periods. Three designs were run on transistors (doc/failures.rst, doc/attempts); the kept one gives 11.1% at ff_hot, 12.1% at tt and 12.4% at ss_cold with the extracted core. The row is locked as out of reach and stays printed as unmet.
+**THD is out of reach by analysis.** The sinh damper makes third harmonic in proportion to the compression it gives, and the bandpass removes only a part of it. The ideal node equations give THD of at least 10.4% at every design point whose compression reaches 10 dB and whose step down settles within five periods. Three designs were run on transistors (doc/failures.rst, doc/attempts); the kept one gives 10.8% at ff_hot, 11.8% at tt and 12.2% at ss_cold with the extracted core. The row is locked as out of reach and stays printed as unmet.
 
-**HD2 is met at every corner over the samples.** In the held state HD2 follows vout's distance from the null of the sinh element's second harmonic, at about 0.5% to 0.9% a millivolt. The gate hold keeps vout there under a sustained tone, the G_H trim puts vout within half a step of vref through one follower, and the 25 pfet replicas put the null near vref. The datasheet gives the budget term by term (doc/datasheet.rst, section HD2 budget), and doc/failures.rst records the four attempts.
+**HD2 is met at every corner over the samples.** In the held state HD2 follows vout's distance from the null of the sinh element's second harmonic, at about 0.5% to 0.9% a millivolt. The G_H trim puts vout within half a step of vref through one follower, the 25 pfet replicas put the null near vref, and the two-phase release keeps vout on its trim through a settle pulse, so HD2 also holds from the tenth period after a release (release_hd2_pct). The stack wells' leakage, which no simulated row contains, moves vout under a tone sustained for longer than the stacks' time constant (section Gate hold). The datasheet gives the budget term by term (doc/datasheet.rst, section HD2 budget), and doc/failures.rst records the four attempts.
 
-**What the phase margin covers.** The stability bench breaks the G_L follower loop at its vout input with vx held at AC ground. The loop crosses unity at 0.27 Hz at tt, 0.15 Hz at ss_cold and 4.8 Hz at ff_hot, below the band, where the gate stacks, the hold junctions and gmin set the gain, and its largest loop gain from 100 Hz to 10 kHz is -3.7, -4.9 and -3.7 dB. The margin therefore covers the follower's crossover below the band only; inside the band the follower loop stays below unity gain. The resonator's own loop is judged by the Q row and by the step bench.
+**What the phase margin covers.** The stability bench breaks the G_L follower loop at its vout input with vx held at AC ground. The loop crosses unity at 0.26 Hz at tt, 0.16 Hz at ss_cold and 4.8 Hz at ff_hot, below the band, where the gate stacks, the hold junctions and gmin set the gain, and its largest loop gain from 100 Hz to 10 kHz is -3.7, -4.8 and -3.7 dB. The margin therefore covers the follower's crossover below the band only; inside the band the follower loop stays below unity gain. The resonator's own loop is judged by the Q row and by the step bench.
 
 ## Behavioural model
 
@@ -194,7 +206,26 @@ The project needs the `signoff` command, which is installed on the machine image
 - signoff/core.toml (kind analog) judges the drawn core alone: zero DRC errors, an LVS match against spice/core.spice, extraction of capacitance only, and compression with the extracted core in the channel at every corner (compression_core_db). Density rules and antenna rules are not run on the core. Its planted fault, tests/faults/gl_vx_coupling_four_units.patch, draws G_L's vx coupling group with 4 units instead of 5, and LVS must catch it.
 - signoff/sinh_bandpass.toml (kind models) runs every channel bench at the typical, slow and fast corners of process, supply and temperature, with fixed-seed mismatch samples where matching matters, with the extracted core in place of core.spice, the model bench at tt and the hold bench's sustained-tone row of the project's own. Its planted faults are tests/faults/gl_inputs_swapped.patch, which swaps G_L's inputs in the layout script's wiring and must be caught by the Q row, and tests/faults/gl_vout_attenuator_1_104.patch, which builds G_L's vout attenuator 1:104 and must be caught by the compression row.
 
-On 2026-12-23, with the gate hold, `signoff run --release` ended in SIGNOFF PASS for the core, with its fault caught, and in SIGNOFF OPEN for the channel, with both faults caught and thd_pct, locked out of reach with its three attempts, as the only row of signoff/pending. Every other row of the channel is met. `.ci/run` runs both configurations without `--release`, after the netlists, the layout and the tests.
+On 2026-12-24 `.ci/run` on a clean clone, as root with an empty HOME, ended in SIGNOFF PASS for the core, with its fault caught, and in SIGNOFF OPEN for the channel, with both faults caught and two open rows in signoff/pending: thd_pct, locked out of reach with its three attempts, and hold_shift_mv, the project's own sustained-tone row, with its three attempts in doc/failures.rst. `signoff run signoff/core.toml --release` ends in SIGNOFF PASS. `signoff run signoff/sinh_bandpass.toml --release`, run the same day before hold_shift_mv was listed, ended in SIGNOFF FAIL on that row, so no release of the channel is cut while it stands.
+
+`.ci/run` runs both configurations without `--release`, after the netlists, the layout and the tests. On 8 cores the clean-clone run took 12 min 31 s (751 s), of which the channel's spec stage took 627 s and its faults 46 s, and the core's whole run 81 s. Each bench's run time at each corner in that run, taken from its run folders (median over its runs, and their sum):
+
+| bench | runs at each corner | tt | ss_cold | ff_hot | sum over the corners |
+|---|---|---|---|---|---|
+| trim | 60 (20 samples at 27, 0 and 70 C) | 10.7 s | 9.7 s | 11.0 s | 1,920 s |
+| levels | 21 (nominal and 20 samples) | 37.7 s | 34.2 s | 35.7 s | 2,257 s |
+| powerup | 1 | 69.2 s | 59.0 s | 64.1 s | 192 s |
+| step | 1 | 45.5 s | 41.9 s | 47.2 s | 134 s |
+| hold | 1 | 44.9 s | 39.3 s | 41.2 s | 125 s |
+| model | 1 (tt only) | 44.3 s | | | 44 s |
+| ac | 1 | 19.9 s | 9.4 s | 23.5 s | 53 s |
+| noise | 1 | 20.1 s | 10.5 s | 20.3 s | 51 s |
+| supply | 1 (tt only) | 25.9 s | | | 26 s |
+| stability | 1 | 0.9 s | 0.7 s | 0.6 s | 2 s |
+| core's levels (signoff/core.toml) | 1 | 32.7 s | 36.1 s | 33.6 s | 102 s |
+| faults (ac at 3 corners, levels at 3 corners) | | | | | 148 s |
+
+The benches' runs add up to about 5,000 core-seconds, and with the build, the tests, DRC, LVS and the model bench's parallel runs the whole of `.ci/run` costs about 5,300 core-seconds (each run's time is its wall time while eight ran at once), so on a machine with 2 cores it takes about 45 minutes. The trim program and the levels bench carry most of it: 180 trim runs and 63 levels runs, because the offset rows need each of 20 samples at three temperatures and three corners, and the HD2 rows 20 samples at each corner.
 
 ## Using it
 
@@ -208,7 +239,7 @@ The tests of the measurement code and the trim program run with:
 
     make test
 
-`make netlists` builds the leaf netlists from the xschem schematics into build/xschem, `make layout` draws the core into build/layout/core.gds, `make model` compiles the behavioural model with OpenVAF, `make extract` runs the layout match in seconds, and `make signoff` runs the whole sign-off. `make picture` renders the layout picture with KLayout's Python module (`$PYTHON_EXE`), and `make crossings` runs the crossing cases of doc/crossings.rst, outside CI. Outside CI too, `make fit` runs the model bench at the three corners, `make sweep` and `make burst` run the long records on the model, `make response` runs the response at every fcode, `make hold` records the sustained tone on transistors, and `make datasheet` makes the datasheet's plots and tables (doc/plots.py) from those runs and from the last sign-off and schematic runs.
+`make netlists` builds the leaf netlists from the xschem schematics into build/xschem, `make layout` draws the core into build/layout/core.gds, `make model` compiles the behavioural model with OpenVAF, `make extract` runs the layout match in seconds, and `make signoff` runs the whole sign-off. `make picture` renders the layout picture with KLayout's Python module (`$PYTHON_EXE`), and `make crossings` runs the crossing cases of doc/crossings.rst, the release cases among them, outside CI. `make long-read` runs the levels bench beside a 40-period held-state tone on three samples at each corner. Outside CI too, `make fit` runs the model bench at the three corners, `make sweep` and `make burst` run the long records on the model, `make response` runs the response at every fcode, `make hold` records the sustained tone on transistors, and `make datasheet` makes the datasheet's plots and tables (doc/plots.py) from those runs and from the last sign-off and schematic runs.
 
 ## Pins
 
