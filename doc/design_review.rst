@@ -366,7 +366,7 @@ the drawing of the four leaves that are still schematics.
      - Model not physical
      - Each stack transistor is a capacitor on its own nodes, the hold copy
        is no longer read as coupling, and vx's divider onto G_H's + gate is a
-       term of its own. The model's f0 is within 0.2% of the channel's.
+       term of its own. The model's f0 is within 0.4% of the channel's.
      - model bench (model_f0_hz, every capacitance positive)
    * - F23
      - The kick is not a mismatch of G_H's two switches: the switches on vout

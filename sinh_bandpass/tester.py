@@ -231,18 +231,7 @@ class Session:
     def node_voltages(self):
         """Every node voltage of the last operating point by name, the
         devices' inner body nodes included."""
-        voltages = {}
-        for line in self.command("print all"):
-            match = re.match(r"\s*(?:v\()?([^\s()=]+)\)?\s*=\s*(\S+)\s*$", line)
-            if not match or match.group(1).endswith("#branch"):
-                continue
-            try:
-                voltages[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise TesterError(f"unreadable node voltage: {line!r}") from error
-        if not voltages:
-            raise TesterError("the operating point printed no node voltage")
-        return voltages
+        return node_voltages(self.command("print all"))
 
     def close(self):
         try:
@@ -291,6 +280,30 @@ def write_deck(path, root, header, netlist, nodesets=None, stimulus=("vsignal si
         handle.write(".end\n")
 
 
+def node_voltages(lines):
+    """Node voltages by name from the lines of 'print all', branch currents
+    left out."""
+    voltages = {}
+    for line in lines:
+        match = re.match(r"\s*(?:v\()?([^\s()=]+)\)?\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1).endswith("#branch") or match.group(1) == "ngspice":
+            continue
+        try:
+            voltages[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise TesterError(f"unreadable node voltage: {line!r}") from error
+    if not voltages:
+        raise TesterError("the operating point printed no node voltage")
+    return voltages
+
+
+def channel_nodes(voltages):
+    """The nodes inside the channel, its inner body nodes included, but for
+    the trim DACs'."""
+    return {node: voltage for node, voltage in voltages.items()
+            if node.split(".")[1 if node.startswith("m.") else 0] == "xdut" and ".xtrim_" not in node}
+
+
 def starting_guess(deck, log, temp):
     """Node voltages inside the channel at mid-scale codes with settle high,
     found once by gmin stepping. The bench's own nodes are left out, because
@@ -304,8 +317,7 @@ def starting_guess(deck, log, temp):
         voltages = session.node_voltages()
     finally:
         session.close()
-    return {node: voltage for node, voltage in voltages.items()
-            if node.split(".")[1 if node.startswith("m.") else 0] == "xdut" and ".xtrim_" not in node}
+    return channel_nodes(voltages)
 
 
 def guessed_session(deck, log, root, header, netlist, temp, **deck_options):

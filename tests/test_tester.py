@@ -143,3 +143,24 @@ def test_simulator_failures_are_recognised(line):
                                   "Note: True gmin stepping completed"])
 def test_ordinary_lines_are_not_failures(line):
     assert not tester.Session.FAILURES.match(line)
+
+
+def test_node_voltages_read_nodes_and_inner_body_nodes():
+    lines = ["ngspice 12 -> print all", "vout = 9.0000000000e-01", "xdut.xcore.xgh_gp = 8.99e-01",
+             "m.xdut.x1.msky130_fd_pr__nfet_01v8#body = 1.2e-03", "vdd#branch = -9.7e-07"]
+    voltages = tester.node_voltages(lines)
+    assert voltages == {"vout": 0.9, "xdut.xcore.xgh_gp": 0.899, "m.xdut.x1.msky130_fd_pr__nfet_01v8#body": 0.0012}
+
+
+@pytest.mark.parametrize("lines", [[], ["vdd#branch = -9.7e-07"], ["vout = 9.0e-01", "vx = nine"]])
+def test_node_voltages_fail_on_missing_or_garbled_lines(lines):
+    with pytest.raises(tester.TesterError):
+        tester.node_voltages(lines)
+
+
+def test_guess_keeps_the_channel_but_not_its_trim_dacs_or_the_bench():
+    voltages = {"vout": 0.9, "signal": 0.9, "xdut.vout": 0.901, "xdut.xtrim_gh.bn0": 1.8,
+                "m.xdut.xcore.x72.msky130_fd_pr__pfet_01v8#body": 0.9,
+                "m.xdut.xtrim_gl.xm1.msky130_fd_pr__nfet_01v8#body": 0.0}
+    assert tester.channel_nodes(voltages) == {"xdut.vout": 0.901,
+                                              "m.xdut.xcore.x72.msky130_fd_pr__pfet_01v8#body": 0.9}
