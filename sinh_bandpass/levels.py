@@ -22,8 +22,9 @@ SETTLE_PERIODS = 15
 READ_PERIODS = 10
 LARGE_PERIODS = SETTLE_PERIODS + READ_PERIODS
 LARGE_POINTS = 96
-# the release: the tone starts before settle falls, as in the release bench,
-# and HD2 is read over periods 10 to 20 after the release
+# the release: the tone starts 0.5 ms before settle falls, so the input
+# switch must keep it off the gates, and HD2 is read over periods 10 to 20
+# after the release
 TONE_LEAD = 0.5e-3
 RELEASE_READ = (10, 20)
 RELEASE_POINTS = 96
