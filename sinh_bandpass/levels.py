@@ -29,6 +29,7 @@ TONE_LEAD = 0.5e-3
 RELEASE_READ = (10, 20)
 RELEASE_POINTS = 96
 
+COLUMNS = ("v(out)-v(outref)", "v(xdut.vout)")
 STIMULUS = (
     "vamplitude amplitude 0 0.0025",
     "vfrequency frequency 0 1000",
@@ -48,7 +49,18 @@ def window(time, value, begin, end):
     return time[keep], value[keep]
 
 
-def tone(session, supply, amplitude, periods, points, f0, path):
+def find_f0(session, root, supply, temp):
+    """f0 and the gain there at the run's temperature with the gates
+    released, as every deck finds it; the tone source is set to f0."""
+    session.command(f"option temp={temp} reltol={tester.RELTOL}")
+    session.script(os.path.join(root, "benches", "f0.ctl"), {"supply": f"{supply:g}"})
+    f0 = session.evaluate("f0_hz")
+    gain_db = session.evaluate("peak_db")
+    session.command(f"alter vfrequency dc={f0:.8g}")
+    return f0, gain_db
+
+
+def tone(session, supply, amplitude, periods, points, f0, path, columns=COLUMNS):
     """A tone from the held state: the operating point with settle low, at
     a gmin of 2e-13 S as in the f0 search. KLU runs it about a fifth faster;
     where it misses the held state, Sparse 1.3 runs it again."""
@@ -59,12 +71,12 @@ def tone(session, supply, amplitude, periods, points, f0, path):
     session.command("alter @vsettle[pwl] = [ 0 0 1 0 ]")
     try:
         session.command("option klu gmin=2e-13")
-        session.command(f"tran {step:.9g} {periods / f0:.9g} 0 {step:.9g}")
+        session.transient(f"{step:.9g} {periods / f0:.9g} 0 {step:.9g}", columns)
     except tester.TesterError:
         session.command("option sparse gmin=2e-13")
-        session.command(f"tran {step:.9g} {periods / f0:.9g} 0 {step:.9g}")
+        session.transient(f"{step:.9g} {periods / f0:.9g} 0 {step:.9g}", columns)
     session.command("option klu gmin=1e-13")
-    session.command(f"wrdata {path} v(out)-v(outref) v(xdut.vout)")
+    session.command(f"wrdata {path} {' '.join(columns)}")
     session.command(f"alter vsettle dc={supply:g}")
 
 
@@ -79,9 +91,9 @@ def release(session, supply, f0, path):
     session.command(f"alter vsettle dc={supply:g}")
     session.command(f"alter @vsettle[pwl] = [ 0 {supply:g} {falls:g} {supply:g} {falls + SETTLE_EDGE:g} 0 ]")
     session.command("option sparse")
-    session.command(f"tran {step:.9g} {stop:.9g} 0 {step:.9g}")
+    session.transient(f"{step:.9g} {stop:.9g} 0 {step:.9g}", COLUMNS)
     session.command("option klu")
-    session.command(f"wrdata {path} v(out)-v(outref) v(xdut.vout)")
+    session.command(f"wrdata {path} {' '.join(COLUMNS)}")
     return falls
 
 
@@ -162,13 +174,7 @@ def main():
                 channel.write_code("gh", gh_code)
             for bit in range(3):
                 channel.pin(f"fcode{bit}", args.fcode >> bit & 1)
-            session.command(f"option temp={args.temp} reltol={tester.RELTOL}")
-
-            # find f0 with the gates released, as every deck does
-            session.script(os.path.join(root, "benches", "f0.ctl"), {"supply": f"{args.vdd:g}"})
-            f0 = session.evaluate("f0_hz")
-            gain_db = session.evaluate("peak_db")
-            session.command(f"alter vfrequency dc={f0:.8g}")
+            f0, gain_db = find_f0(session, root, args.vdd, args.temp)
             progress(f"f0 {f0:.1f} Hz")
 
             # run both tones from the held state, then the release
