@@ -1752,6 +1752,60 @@ proc draw_core {} {
         label $net FreeSans 0.5 0 0 0 c metal3
         port make
     }
+
+    # draw G_H's leakage pockets below its stacks
+    # Every stack node with pfet n-wells on it gets an isolated p-well, sized so
+    # that its pw2dn current at 65 C matches the ps2nw current of those n-wells:
+    # one n-well on gp and gn, two on rp1 and rn1. The ring ends below the vx
+    # track, so vx runs over no pocket. Shapes are in gh_block's coordinates.
+    set pockets {
+        dnwell -0.53 -12.53 12.48 -5.47
+        nwell  -0.93 -12.93 12.88 -11.5
+        nwell  -0.93 -6.5 12.88 -5.07
+        nwell  -0.93 -11.5 0.5 -6.5
+        nwell  3.45 -11.5 4.45 -6.5
+        nwell  11.45 -11.5 12.88 -6.5
+    }
+
+    # tap the pockets and run them up to the gate and inner rings on li
+    append pockets {
+        psd    1.65 -7.35 2.15 -6.85
+        psc    1.815 -7.185 1.985 -7.015
+        li     1.815 -7.265 1.985 2.3
+        psd    6.05 -7.35 6.55 -6.85
+        psc    6.215 -7.185 6.385 -7.015
+        li     6.215 -7.265 6.385 2.3
+    }
+
+    # tie the ring to the vdd track
+    append pockets {
+        nsd    -0.3 -8.25 0.2 -7.75
+        nsc    -0.135 -8.085 0.035 -7.915
+        li     -0.135 -8.165 0.035 -7.835
+        mcon   -0.135 -8.085 0.035 -7.915
+        m1     -0.23 -8.18 0.13 -7.82
+        via1   -0.18 -8.13 0.08 -7.87
+        m2     -0.24 -8.19 0.14 -7.81
+        via2   -0.19 -8.14 0.09 -7.86
+    }
+
+    # shield both lines from the vx track
+    # A vdd strip on metal1 covers the two li lines where they pass under vx, so
+    # that they couple to vdd rather than to vx.
+    append pockets {
+        m1     -0.23 -7.82 0.13 -3.5
+        m1     -0.23 -5.5 6.6 -3.5
+    }
+
+    # draw both sides, the - side mirrored about gh_block's x = 47
+    foreach flip {0 1} {
+        foreach {layer x1 y1 x2 y2} $pockets {
+            if {$flip} {
+                lassign [list [expr {94.0 - $x2}] [expr {94.0 - $x1}]] x1 x2
+            }
+            apply $rect $layer [expr {156.0 + $x1}] [expr {52.0 + $y1}] [expr {156.0 + $x2}] [expr {52.0 + $y2}]
+        }
+    }
     select clear
 }
 
