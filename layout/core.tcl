@@ -524,6 +524,54 @@ proc draw_gl_block {} {
     apply $rect m2 0.3 96.0 38.95 96.5
     apply $rect m2 108.25 96.0 143.7 96.5
 
+    # Draw the leakage pockets below the stacks
+    # Each gate and inner stack node has its own p-well pocket in a deep nwell
+    # on vdd. Keep each pocket at its size (1.45 um square on a gate, 2.2 x 1.45
+    # um on an inner node), because its junction to the deep nwell must feed the
+    # node what the node's nwell leaks to the substrate. The rp2 pocket is moved
+    # 0.3 um left to keep it out from under the inp riser.
+    foreach {side tie pockets} {
+        p 20.4  {1 0 2.2  2 0 2.2  3 0 2.2  4 -0.3 2.2  5 0 2.2  6 0 1.45}
+        n 109.7 {0 0 1.45  1 0 2.2  2 0 2.2}
+    } {
+        set edges {}
+        foreach {i shift width} $pockets {
+            set x [expr {$node_source($side,$i)+$shift}]
+            lappend edges [expr {$x-$width/2}] [expr {$x+$width/2}]
+        }
+        set x1 [expr {[lindex $edges 0]-1.03}]
+        set x2 [expr {[lindex $edges end]+1.03}]
+
+        # Ring and split the deep nwell
+        apply $rect dnwell $x1 90.5 $x2 94.01
+        apply $rect nwell [expr {$x1-0.4}] 90.1 [expr {$x2+0.4}] 91.53
+        apply $rect nwell [expr {$x1-0.4}] 92.98 [expr {$x2+0.4}] 94.41
+        foreach {left right} [list [expr {$x1-0.4}] {*}$edges [expr {$x2+0.4}]] {
+            apply $rect nwell $left 90.1 $right 94.41
+        }
+
+        # Tap the ring to vdd
+        set contact [expr {$side eq "p" ? $x1+0.2 : $x2-2.2}]
+        apply $rect nsd $x1 90.6 $x2 91.1
+        apply $rect nsc [expr {$x1+0.2}] 90.765 [expr {$x2-0.2}] 90.935
+        apply $rect li [expr {$x1+0.12}] 90.765 [expr {$x2-0.12}] 90.935
+        apply $rect mcon $contact 90.765 [expr {$contact+2.0}] 90.935
+        apply $rect m1 [expr {min($contact,$tie)-0.2}] 90.65 [expr {max($contact+2.0,$tie)+0.2}] 91.05
+        apply $rect m1 [expr {$tie-0.2}] 75.0 [expr {$tie+0.2}] 91.05
+        apply $via1 $tie 75.25
+
+        # Tap each pocket to its node
+        foreach {i shift width} $pockets {
+            set tap $node_source($side,$i)
+            apply $rect psd [expr {$tap-0.25}] 92.005 [expr {$tap+0.25}] 92.505
+            apply $rect psc [expr {$tap-0.085}] 92.17 [expr {$tap+0.085}] 92.34
+            apply $rect li [expr {$tap-0.085}] 92.09 [expr {$tap+0.085}] 99.6
+        }
+    }
+
+    # Extend the - side's vdd line
+    apply $rect m2 109.5 75.0 111.8 75.5
+
     # Draw the attenuators
     # Each is a 13 x 39 array with the two top corners empty. The coupling
     # units sit in the middle on their own bottom plate, and the ground units
