@@ -37,14 +37,23 @@ GH_POCKET = (PW2DN, 5.4366, 9.34)           # a gate switch nfet's p-well
 GH_HOLD_NWELL = (PS2NW, 4.7686, 8.74)       # the hold pseudo-resistor's pfet on the hold node
 GL_END_NWELL = (PS2NW, 3.948, 7.96)         # the stack's gate end, one pfet
 GL_INNER_NWELL = (PS2NW, 6.0724, 10.22)     # an inner stack node, one pfet of each unit
+# Each gate and inner stack node also has a pocket with nothing in it but its
+# tap, in a deep nwell on vdd, whose reverse current at 65 C equals what the
+# nwells on that node leak; both junctions follow one temperature law.
+GH_GATE_POCKET = (PW2DN, 14.75, 15.9)
+GH_INNER_POCKET = (PW2DN, 35.0, 24.0)       # two nwells on the inner node
+GL_GATE_POCKET = (PW2DN, 2.1025, 5.8)
+GL_INNER_POCKET = (PW2DN, 3.19, 7.3)
 # the wells on each gate, on each inner node of its stack, and on its hold node
 # where a pseudo-resistor drives that node
 GH_WELLS = {"gate": [GH_UNIT_NWELL], "inner": [GH_UNIT_NWELL, GH_UNIT_NWELL],
-            "hold": [GH_POCKET, GH_POCKET, GH_HOLD_NWELL]}
+            "hold": [GH_POCKET, GH_POCKET, GH_HOLD_NWELL],
+            "gate_pocket": [GH_GATE_POCKET], "inner_pocket": [GH_INNER_POCKET]}
 # G_L's hold nodes sit on vref through the switched-on pfet MH, whose
 # on-resistance turns their leakage (about 1e-13 A at ff_hot) into far less
 # than a microvolt, so no hold offset is counted there.
-GL_WELLS = {"gate": [GL_END_NWELL], "inner": [GL_INNER_NWELL]}
+GL_WELLS = {"gate": [GL_END_NWELL], "inner": [GL_INNER_NWELL],
+            "gate_pocket": [GL_GATE_POCKET], "inner_pocket": [GL_INNER_POCKET]}
 # the anode and cathode of each well diode, and the body it holds
 WELL_NODES = {PW2DN: ("node", "vdd"), PS2NW: ("vss", "node")}
 WELL_BODY = {PW2DN: "n", PS2NW: "p"}
@@ -220,6 +229,18 @@ def device_junction(device, node, group):
     return Junction(node, group, device.name.rsplit(".", 1)[-1][0], device.model, device.nets, params, about)
 
 
+def well_junction(node, well, group):
+    """One typed well on its net as the kit's diode."""
+    model, area, perimeter = well
+    nets = [node if net == "node" else net for net in WELL_NODES[model]]
+    if model == PW2DN:
+        element, params = "x", {"area": f"{area:g}", "perim": f"{perimeter:g}"}
+    else:
+        element, params = "d", {"area": f"{area:g}", "pj": f"{perimeter:g}"}
+    about = f"{model.rsplit('_', 1)[-1]} well {area:g} um2 {perimeter:g} um on {node}"
+    return Junction(node, group, element, model, nets, params, about)
+
+
 def well_junctions(on, node, wells, group):
     """A net's wells as the kit's diodes. Every body type on the net needs a
     well, and every well at least one body of its type."""
@@ -229,16 +250,7 @@ def well_junctions(on, node, wells, group):
     if set(bodies) != set(needed) or any(needed[kind] > bodies[kind] for kind in needed):
         raise HoldError(f"{node}: the netlist puts {dict(bodies) or 'no'} bodies there, "
                         f"the layout's wells hold {dict(needed) or 'none'}")
-    junctions = []
-    for model, area, perimeter in wells:
-        nets = [node if net == "node" else net for net in WELL_NODES[model]]
-        if model == PW2DN:
-            element, params = "x", {"area": f"{area:g}", "perim": f"{perimeter:g}"}
-        else:
-            element, params = "d", {"area": f"{area:g}", "pj": f"{perimeter:g}"}
-        about = f"{model.rsplit('_', 1)[-1]} well {area:g} um2 {perimeter:g} um on {node}"
-        junctions.append(Junction(node, group, element, model, nets, params, about))
-    return junctions
+    return [well_junction(node, well, group) for well in wells]
 
 
 def counted_junctions(devices, stack, hold, wells):
@@ -249,22 +261,23 @@ def counted_junctions(devices, stack, hold, wells):
     if stack[0] not in on:
         raise HoldError(f"the netlist has no net {stack[0]}")
     own = [device for first, second in zip(stack, stack[1:]) for device in unit_devices(on, first, second)]
-    nodes = [(stack[0], "device", "well", wells["gate"])]
-    nodes += [(net, "inner", "inner", wells["inner"]) for net in stack[1:-1]]
+    nodes = [(stack[0], "device", "well", wells["gate"], wells.get("gate_pocket", []))]
+    nodes += [(net, "inner", "inner", wells["inner"], wells.get("inner_pocket", [])) for net in stack[1:-1]]
     drive = []
     if "hold" in wells:
         drive = unit_devices(on, hold, HOLD_DRIVE_END)
-        nodes.append((hold, "hold", "hold", wells["hold"]))
+        nodes.append((hold, "hold", "hold", wells["hold"], []))
     # The units' own diffusions are the stack's conduction, so the first
     # unit's junction on the gate counts once, in the stack's resistance.
     # Their nwells' junctions to the substrate count as wells.
     skipped = {id(device) for device in own + drive}
 
     junctions = []
-    for net, device_group, well_group, net_wells in nodes:
+    for net, device_group, well_group, net_wells, pockets in nodes:
         junctions += [device_junction(device, net, device_group) for device in on.get(net, [])
                       if id(device) not in skipped and faces(device, net)]
         junctions += well_junctions(on, net, net_wells, well_group)
+        junctions += [well_junction(net, pocket, well_group) for pocket in pockets]
     if not any(junction.group == "device" for junction in junctions):
         raise HoldError(f"no device junction on {stack[0]}: its switch's gate side must sit there")
     return junctions, drive

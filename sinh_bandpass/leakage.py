@@ -31,28 +31,17 @@ class LeakageError(RuntimeError):
 
 def typed_wells(gates=tuple(hold.GATES)):
     """Every well that the layout puts on a gate, on an inner node of a
-    gate's stack or on one of G_H's hold nodes, as (gate, net, well)."""
+    gate's stack or on one of G_H's hold nodes, the compensating pockets
+    among them, as (gate, net, well)."""
     found = []
     for key in gates:
         gate, hold_node, _, stack, _, wells = hold.GATES[key]
-        nets = [(gate, wells["gate"])] + [(net, wells["inner"]) for net in stack[1:-1]]
+        nets = [(gate, wells["gate"] + wells.get("gate_pocket", []))]
+        nets += [(net, wells["inner"] + wells.get("inner_pocket", [])) for net in stack[1:-1]]
         if "hold" in wells:
             nets.append((hold_node, wells["hold"]))
         found += [(key, net, well) for net, group in nets for well in group]
     return found
-
-
-def well_junction(net, well):
-    """A typed well as the kit's diode: an nwell to the substrate, or a
-    p-well pocket to its deep nwell on vdd."""
-    model, area, perimeter = well
-    if model == hold.PS2NW:
-        return hold.Junction(net, "well", "d", model, ["vss", net], {"area": f"{area:g}", "pj": f"{perimeter:g}"},
-                             f"ps2nw {area:g} um2 {perimeter:g} um on {net}")
-    if model == hold.PW2DN:
-        return hold.Junction(net, "well", "x", model, [net, "vdd"], {"area": f"{area:g}", "perim": f"{perimeter:g}"},
-                             f"pw2dn {area:g} um2 {perimeter:g} um on {net}")
-    raise LeakageError(f"no junction for the well model {model}")
 
 
 def well_currents(folder, header, junctions):
@@ -198,7 +187,7 @@ def main():
 
     # the wells' currents, then the netlist that carries them
     wells = typed_wells(args.gates)
-    junctions = [well_junction(net, well) for _, net, well in wells]
+    junctions = [hold.well_junction(net, well, "well") for _, net, well in wells]
     currents = well_currents(folder, args.header, junctions)
     for (key, _, _), junction, current in zip(wells, junctions, currents):
         print(f"leakage: {key} {junction.about}: {current:.3e} A", flush=True)

@@ -160,7 +160,8 @@ XMB mid settle node node sky130_fd_pr__nfet_01v8 {FET.format(l=0.5, w=0.42)}
 
 NWELL = (hold.PS2NW, 29.0, 25.0)
 POCKET = (hold.PW2DN, 5.0, 9.0)
-WELLS = {"gate": [NWELL], "inner": [NWELL, NWELL], "hold": [POCKET, POCKET, (hold.PS2NW, 4.0, 8.0)]}
+WELLS = {"gate": [NWELL], "inner": [NWELL, NWELL], "hold": [POCKET, POCKET, (hold.PS2NW, 4.0, 8.0)],
+         "gate_pocket": [], "inner_pocket": []}
 NFET = "sky130_fd_pr__nfet_01v8"
 
 
@@ -277,16 +278,21 @@ def test_ladder_of_unequal_lengths_fails():
         hold.ladder_lift([1e-16, 1e-16], [1e12])
 
 
-# a point inside each well of each node, in the core's coordinates in um,
-# from layout/core.tcl (gl_block at 0 52, gh_block at 156 52, its - side
+# a point inside each well and pocket of each node, in the core's coordinates
+# in um, from layout/core.tcl (gl_block at 0 52, gh_block at 156 52, its - side
 # mirrored about x = 47 of the block)
 WELL_POINTS = {
     "gh_p": {"gate": [(158.0, 59.0)], "inner": [[(162.3, 59.0), (166.6, 59.0)]],
-             "hold": [(201.3, 58.1), (197.8, 58.1), (175.5, 62.6)]},
+             "hold": [(201.3, 58.1), (197.8, 58.1), (175.5, 62.6)],
+             "gate_pocket": [(158.0, 43.0)], "inner_pocket": [[(164.0, 43.0)]]},
     "gh_n": {"gate": [(248.0, 59.0)], "inner": [[(243.7, 59.0), (239.4, 59.0)]],
-             "hold": [(204.7, 58.1), (208.2, 58.1), (230.4, 62.6)]},
-    "gl_p": {"gate": [(45.6, 152.0)], "inner": [[(x, 152.0)] for x in (41.4, 36.6, 31.8, 27.0, 22.2)]},
-    "gl_n": {"gate": [(98.0, 152.0)], "inner": [[(x, 152.0)] for x in (102.2, 107.0)]},
+             "hold": [(204.7, 58.1), (208.2, 58.1), (230.4, 62.6)],
+             "gate_pocket": [(248.0, 43.0)], "inner_pocket": [[(242.0, 43.0)]]},
+    "gl_p": {"gate": [(45.6, 152.0)], "inner": [[(x, 152.0)] for x in (41.4, 36.6, 31.8, 27.0, 22.2)],
+             "gate_pocket": [(46.245, 144.255)],
+             "inner_pocket": [[(x, 144.255)] for x in (41.4, 36.3, 31.8, 27.0, 22.2)]},
+    "gl_n": {"gate": [(98.0, 152.0)], "inner": [[(x, 152.0)] for x in (102.2, 107.0)],
+             "gate_pocket": [(97.355, 144.255)], "inner_pocket": [[(x, 144.255)] for x in (102.2, 107.0)]},
 }
 
 GDS_WELLS = """
@@ -316,9 +322,9 @@ def test_typed_wells_match_the_layout():
     for key, points in WELL_POINTS.items():
         wells, stack = hold.GATES[key][5], hold.GATES[key][3]
         assert set(points) == set(wells), key
-        assert len(points["inner"]) == len(stack) - 2, key
+        assert len(points["inner"]) == len(points["inner_pocket"]) == len(stack) - 2, key
         for role, groups in points.items():
-            for group in (groups if role == "inner" else [groups]):
+            for group in (groups if role.startswith("inner") else [groups]):
                 assert len(group) == len(wells[role]), (key, role)
                 typed += [(key, role, well, point) for well, point in zip(wells[role], group)]
 

@@ -34,9 +34,13 @@ def test_every_gate_stack_and_hold_node_carries_its_wells():
     nets = {net for _, net, _ in wells}
     assert {"xgh.gp", "xgh.rp1", "xgh.holdp", "xgh.gn", "xgh.rn1", "xgh.holdn"} <= nets
     assert {"xgl.gp", "xgl.rp5", "xgl.gn", "xgl.rn2"} <= nets
-    # G_H: one well on each gate, two on the inner node, two pockets and an
-    # nwell on the hold node; G_L: one on each gate and on each inner node
-    assert len(wells) == 2 * (1 + 2 + 3) + (1 + 5) + (1 + 2)
+    # G_H: one nwell and a pocket on each gate, two nwells and a pocket on
+    # the inner node, two pockets and an nwell on the hold node; G_L: one
+    # nwell and a pocket on each gate and on each inner node
+    assert len(wells) == 2 * (2 + 3 + 3) + 2 * (1 + 5) + 2 * (1 + 2)
+    pockets = [net for _, net, (model, _, _) in wells if model == hold.PW2DN and "hold" not in net]
+    assert sorted(pockets) == sorted(["xgh.gp", "xgh.rp1", "xgh.gn", "xgh.rn1", "xgl.gp", "xgl.gn", "xgl.rn1",
+                                      "xgl.rn2"] + [f"xgl.rp{k}" for k in range(1, 6)])
 
 
 def test_a_net_is_found_in_either_netlist(tmp_path):
@@ -111,8 +115,8 @@ def test_the_kits_wells_leak_the_way_their_junctions_face(tmp_path):
     assert pdk, "PDK_ROOT is not set"
     header = tmp_path / "header.spice"
     header.write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n")
-    junctions = [leakage.well_junction("g", (hold.PS2NW, 29.1264, 25.6)),
-                 leakage.well_junction("h", (hold.PW2DN, 5.4366, 9.34))]
+    junctions = [hold.well_junction("g", (hold.PS2NW, 29.1264, 25.6), "well"),
+                 hold.well_junction("h", (hold.PW2DN, 5.4366, 9.34), "well")]
     nwell, pocket = leakage.well_currents(str(tmp_path), str(header), junctions)
     print(f"nwell {nwell:.4g} A, pocket {pocket:.4g} A")
     assert -1e-15 < nwell < -1e-17
