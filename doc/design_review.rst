@@ -391,10 +391,8 @@ the drawing of the four leaves that are still schematics.
      - The bench finds every junction on each gate from the netlist, and
        counts the wells of the gate and of its stack's inner nodes at their
        drawn areas. MA's body moved to the hold node, which takes its p-well
-       off the gate. Counted so, the stacks' nwells miss the row by up to
-       15 mV at ff_hot; three attempts are recorded and the row stands in
-       signoff/pending (doc/failures.rst).
-     - hold_shift_mv (pending)
+       off the gate. The wells' leakage is now balanced by pockets (F28).
+     - hold bench
    * - F26
      - A separate release bench over 20 samples at every corner would cost
        about 9,000 core-seconds, and reading tones sooner on an envelope
@@ -411,3 +409,9 @@ the drawing of the four leaves that are still schematics.
      - The model carries vx into G_H's + gate as a divider term, and a vss
        lane shields gp from vx in the layout: 1.30 fF before, 0.14 fF after.
      - model bench (ahx, goh_ns)
+   * - F28
+     - With the wells' leakage in the channel, HD2 reached 2.13% under 0.5 Vpp
+       held 0.1 s at ff, 1.62 V, 70 C.
+     - Binding row missed
+     - A pocket on every stack node balances its nwells.
+     - sustained_hd2_pct, hold_shift_mv

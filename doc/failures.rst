@@ -414,8 +414,8 @@ outweighed the stack, so G_L's gates no longer followed vx in DC and the
 loop lost its DC path. The stack units were put back with each pfet's nwell on
 its own end.
 
-Well leakage lifts G_H's gates unequally (row still missed)
------------------------------------------------------------
+Well leakage lifts the gates
+----------------------------
 
 Counting every well on the gates and their stacks, the hold bench reads
 hold_shift_mv at 3.94, 2.00 and 15.16 mV at tt, ss_cold and ff_hot (extracted
@@ -427,7 +427,7 @@ mean moves under a sustained tone. The review's estimate of MA's pocket was a
 million times low, because the kit's diode models take their area in um², as
 the nfet's own junctions do. The lift is about twice the thermal voltage times
 the wells' leakage over the units' junction current, so neither the stack's
-width nor its number of units changes it. Three attempts are recorded:
+width nor its number of units changes it. Three attempts did not meet it:
 
 1. The gate-end pfets' nwells on the hold nodes (the entry above): the held
    state broke in the benches, because the W 8 pfets' own diffusions then
@@ -452,10 +452,28 @@ width nor its number of units changes it. Three attempts are recorded:
    The change was not kept, because it traded the project's own row for the
    binding HD2 rows.
 
-The row stays in signoff/pending with its best figure on the kept design. A
-further remedy must take the wells' leakage off the gate's DC path without a
-small device across vout's swing, for example nfet units in isolated p-wells
-whose deep nwell follows the hold node.
+The hold bench's figure was a first-order estimate. The channel itself, with
+every well's reverse current from the kit's models in its netlist and a
+0.5 Vpp tone held for 0.1 s from the held state (leakage bench), showed a
+smaller shift and a worse case: over 20 samples at ff devices, 1.62 V and
+70 C HD2 reached 2.13% in one sample against 1.82% without the wells, vout's
+mean moved by -0.49 to +0.31 mV, and G_L's wells put vx 0.26 V above vref
+(extracted core). Neither figure had been
+simulated before, because Magic's capacitance-only extraction leaves the wells
+out of every bench's netlist, and ff devices at 1.62 V and 70 C was no
+sign-off corner.
+
+4. Leakage pockets (kept): each gate and each inner stack node of both OTAs
+   got an isolated p-well pocket in a deep nwell on vdd, with nothing in it
+   but its tap, sized so that its pw2dn reverse current equals the ps2nw
+   current of the nwells on that node at 65 C. Over the same 20 samples the
+   wells then moved vout's mean by at most 0.019 mV and vx by 8 mV, and HD2
+   read at most 1.84% with the wells against 1.83% without. The kit's two
+   diodes differ in their temperature exponent, so at 27 C and 0 C the
+   pockets overbalance the wells by 60% and 130% of their far smaller
+   current. The benches' gmin hides that there, and the hold bench's
+   first-order estimate puts vout's shift at 1.55 mV at tt and 1.48 mV at
+   ss_cold (3.94 and 2.00 mV before), and 0.67 mV at ff_hot.
 
 Release stopped with a time step too small at 0 C
 -------------------------------------------------

@@ -19,6 +19,8 @@ from sinh_bandpass import measure, records
 from sinh_bandpass.model import ModelError
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+# the channel configuration adds a crossing of its own to the locked corners
+CHANNEL_CORNERS = CORNERS + ["ff_hot_low"]
 CODES = range(1, 8)
 CONFIG = "signoff/sinh_bandpass.toml"
 
@@ -216,7 +218,8 @@ def plot_step():
 # tables
 
 def read_specification():
-    """Corner names and spec rows of the channel configuration and its include."""
+    """Spec rows of the channel configuration and its include, whose corners
+    must be the locked ones and the crossing of CHANNEL_CORNERS."""
     try:
         config = tomllib.loads(read_text(CONFIG))
         included = tomllib.loads(read_text(config["include"]))
@@ -225,6 +228,9 @@ def read_specification():
     corners = [corner["name"] for corner in included.get("corner", [])]
     if corners != CORNERS:
         raise DatasheetError(f"{config['include']}: corners {corners}, expected {CORNERS}")
+    corners += [corner["name"] for corner in config.get("corner", [])]
+    if corners != CHANNEL_CORNERS:
+        raise DatasheetError(f"{CONFIG}: corners {corners}, expected {CHANNEL_CORNERS}")
     rows = included.get("spec", []) + config.get("spec", [])
     if not rows or any("min" not in row and "max" not in row for row in rows):
         raise DatasheetError(f"{CONFIG}: a spec row without a limit")
@@ -235,7 +241,7 @@ def read_values(name, specification):
     """Every entry of a values.csv, by row and corner, with the samples and temperatures seen."""
     units = {row["name"]: row.get("unit", "") for row in specification}
     pattern = re.compile(r"(%s)(?:[ _]temp[=_](-?[\d.]+))?(?:[ _]sample[ _](\d+))?"
-                         % "|".join(CORNERS))
+                         % "|".join(sorted(CHANNEL_CORNERS, key=len, reverse=True)))
     lines = read_text(name).splitlines()
     if not lines or lines[0].split(",") != ["row", "where", "value", "unit", "netlist"]:
         raise DatasheetError(f"{name}: unexpected header")
@@ -303,9 +309,9 @@ def specification_table(caption, name, specification):
     rows = []
     for row in specification:
         entry = values.get(row["name"], {"corners": {}, "samples": set(), "temps": set()})
-        applies = row.get("corners", CORNERS)
+        applies = row.get("corners", CHANNEL_CORNERS)
         cells, missed, absent = [], [], []
-        for corner in CORNERS:
+        for corner in CHANNEL_CORNERS:
             if corner not in applies:
                 cells.append("")
             elif corner not in entry["corners"]:
@@ -324,7 +330,7 @@ def specification_table(caption, name, specification):
             print(f"plots: {name}: no value of {row['name']} at {', '.join(absent)}", flush=True)
         rows.append([row["name"], limit_text(row), row.get("unit", "")] + cells
                     + [over_text(entry), "; ".join(status) or "met"])
-    header = ["Row", "Limit", "Unit"] + CORNERS + ["Worst of", "Status"]
+    header = ["Row", "Limit", "Unit"] + CHANNEL_CORNERS + ["Worst of", "Status"]
     return [f".. table:: {caption}", ""] + ["   " + line for line in simple_table(header, rows)]
 
 
@@ -414,7 +420,7 @@ def hd2_fit(held, hd2):
 
 def budget_table(caption):
     """The terms of HD2 at 0.5 Vpp at each corner, from the sign-off run's
-    levels, trim and hold benches over the samples and the model's fit of
+    levels, trim and leakage benches over the samples and the model's fit of
     the sinh element."""
     columns = {}
     for corner in CORNERS:
@@ -425,14 +431,18 @@ def budget_table(caption):
         trims = corner_runs("trim", corner, 27)
         residual = [figure_of(folder, "command.log", "residual_pins_mv") for folder in trims]
         follower = [figure_of(folder, "command.log", "follower_mismatch_mv") for folder in trims]
-        hold = figure_of(corner_runs("hold", corner)[0], "command.log", "shift_mv")
+        leakage = corner_runs("leakage", corner)
+        shifts = [figure_of(folder, "command.log", "shift_signed_mv") for folder in leakage]
+        sustained = [figure_of(folder, "command.log", "hd2_pct") for folder in leakage]
         centre = 1e3 * read_parameters(f"{FIT}/{corner}/model/parameters.txt")["vcentre"]
         floor, slope, null, spread = hd2_fit(held, hd2)
         columns[corner] = [
             f"{centre:.2f}", f"{null:+.2f}", f"{null - centre:+.2f}", f"{floor:.2f}", f"{slope:.2f}",
             f"{spread:.2f}", f"{max(abs(value) for value in residual):.2f}",
-            f"{np.std(held):.2f}", f"{held.min():+.2f} to {held.max():+.2f}", f"{hold:.2f}",
-            f"{min(follower):+.2f} to {max(follower):+.2f}", f"{hd2.max():.2f}", f"{max(released):.2f}"]
+            f"{np.std(held):.2f}", f"{held.min():+.2f} to {held.max():+.2f}",
+            f"{min(shifts):+.3f} to {max(shifts):+.3f}",
+            f"{min(follower):+.2f} to {max(follower):+.2f}", f"{hd2.max():.2f}", f"{max(released):.2f}",
+            f"{max(sustained):.2f}"]
     labels = [
         ("sinh zero-current point above vref (model fit)", "mV"),
         ("null of HD2 above vref (fit over the samples)", "mV"),
@@ -443,10 +453,11 @@ def budget_table(caption):
         ("largest trim residual of vout at 27 C", "mV"),
         ("vout in the held state over the samples, sigma", "mV"),
         ("vout in the held state over the samples, range", "mV"),
-        ("shift by the holds under a sustained tone (hold bench)", "mV"),
+        ("shift by the wells' leakage late in a sustained tone, over the samples (leakage bench)", "mV"),
         ("follower mismatch, now outside vout", "mV"),
         ("HD2, worst of the samples", "%"),
         ("HD2 over periods 10 to 20 after the release, worst of the samples", "%"),
+        ("HD2 late in a sustained tone with the wells' leakage, worst of the samples", "%"),
     ]
     rows = [[text, unit] + [columns[corner][index] for corner in CORNERS]
             for index, (text, unit) in enumerate(labels)]
@@ -476,7 +487,7 @@ def write_tables():
 
 
 def write_budget():
-    lines = [f".. generated by doc/plots.py from the levels, trim and hold runs under {SIGNOFF}",
+    lines = [f".. generated by doc/plots.py from the levels, trim and leakage runs under {SIGNOFF}",
              f"   and {FIT}/<corner>/model/parameters.txt. Do not edit it by hand, run make datasheet instead.",
              ""]
     lines += budget_table(f"HD2 budget at 0.5 Vpp, extracted core, sign-off run") + [""]

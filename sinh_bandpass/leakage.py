@@ -31,8 +31,8 @@ class LeakageError(RuntimeError):
 
 def typed_wells(gates=tuple(hold.GATES)):
     """Every well that the layout puts on a gate, on an inner node of a
-    gate's stack or on one of G_H's hold nodes, the compensating pockets
-    among them, as (gate, net, well)."""
+    gate's stack or on one of G_H's hold nodes, the leakage pockets among
+    them, as (gate, net, well)."""
     found = []
     for key in gates:
         gate, hold_node, _, stack, _, wells = hold.GATES[key]
@@ -46,8 +46,8 @@ def typed_wells(gates=tuple(hold.GATES)):
 
 def well_currents(folder, header, junctions):
     """Each well's current into its net with the net at vref, from the
-    kit's diode models at the run's corner. Every well is reverse biased by
-    about 0.9 V, where its current is its saturation current."""
+    kit's diode models at the run's corner. Every well and pocket is reverse
+    biased by 0.7 V or more, where its current is its saturation current."""
     levels_at = {**hold.CONSTANT}
     for junction in junctions:
         levels_at[junction.node] = f"{VREF}"
