@@ -149,10 +149,12 @@ HD2 at 0.5 Vpp follows the distance between vout's mean and the null of the
 sinh element's second harmonic, which lies below its zero-current point
 because the pfet half's source slope is about 10% steeper than the nfet's.
 The pfet replica's 24 copies put that null near vref, and the G_H trim puts
-vout within half a step of vref through one follower. Under a tone sustained
-for longer than the stacks' time constant, the stack wells' leakage, balanced
-by its pockets, moves vout by the leakage bench's figure in the table (section
-Gate hold). The table below takes each term at each
+vout within half a step of vref through one follower. At 70 C the stack
+wells' leakage, balanced by its pockets, moves vout by the leakage bench's
+figure in the table. At 27 C and 0 C that figure is the bench's numerical
+floor over a 0.1 s tone, and under a tone longer than the stacks' time
+constant the hold bench estimates that vout moves down by about 1.5 mV
+(section Gate hold). The table below takes each term at each
 corner from the sign-off run with the extracted core: the null, the floor and
 the slope come from a fit of HD2 against vout's held offset over the 21 runs
 (nominal and 20 samples) of the levels bench, of the form
@@ -175,6 +177,14 @@ figure.
 
 Input-referred noise meets its limit of 1.5 mVrms at every corner but misses
 the stretch goal of 0.7 mVrms at tt and ff_hot.
+
+HD2 at 0.5 Vpp (at most 2%) is met over the samples at every corner in the
+held state, after a release, and late in a tone held for 0.1 s with the
+wells' leakage. Under a tone held for longer than the stacks' time constant,
+tens of seconds at 27 C and minutes at 0 C, no bench measures it. There the
+hold bench's first-order estimate lowers vout by about 1.5 mV, which at the
+HD2 budget's slope takes the worst samples above 2% at 27 C and 0 C
+(section Gate hold). It is an estimate, not a measurement.
 
 Layout
 ------
@@ -224,7 +234,15 @@ there, set by the tolerance to which ngspice solves each tone's held state.
 
 Where the stacks' own resistance rules, on silicon at 27 C and 0 C, the hold
 bench's first-order estimate puts vout's shift under such a tone at 1.55 mV
-and 1.48 mV, from the pockets' overbalance, and at 0.67 mV at ff_hot. It
-builds up only under a tone that lasts longer than the stacks' time constant,
-tens of seconds at 27 C and minutes at 0 C. No channel bench can show it
-there, because the benches' gmin shunts the stacks.
+and 1.48 mV, from the pockets' overbalance, and at 0.67 mV at ff_hot. vout
+moves down, because G_H's vout gate lifts more than its + gate (5.33 against
+3.78 mV at tt, 3.64 against 2.15 mV at ss_cold). The shift builds up only
+under a tone that lasts longer than the stacks' time constant, tens of
+seconds at 27 C and minutes at 0 C. No channel bench can show it there,
+because the benches' gmin shunts the stacks.
+
+At the HD2 budget's slope (0.63% and 0.81% a millivolt at tt and ss_cold)
+this takes the worst samples above 2% at 27 C and 0 C: 1.5 mV is about 1.0
+and 1.2 points of HD2, on worst samples of 1.49% and 1.58%, and the samples
+whose held vout lies lowest, 1.9 and 1.6 mV below the null, would sit where
+the budget's fit gives 2.2% and 2.5%. It is an estimate, not a measurement.

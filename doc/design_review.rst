@@ -410,8 +410,9 @@ the drawing of the four leaves that are still schematics.
        lane shields gp from vx in the layout: 1.30 fF before, 0.14 fF after.
      - model bench (ahx, goh_ns)
    * - F28
-     - With the wells' leakage in the channel, HD2 reached 2.13% under 0.5 Vpp
-       held 0.1 s at ff, 1.62 V, 70 C.
+     - With the wells' leakage, HD2 reached 2.13% at 0.5 Vpp, ff, 1.62 V,
+       70 C.
      - Binding row missed
-     - A pocket on every stack node balances its nwells.
+     - Pockets balance the nwells at 65 C; at 27 C and 0 C they lower vout
+       1.5 mV under long tones (estimate): worst HD2 above 2%.
      - sustained_hd2_pct, hold_shift_mv

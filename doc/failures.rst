@@ -473,7 +473,10 @@ sign-off corner.
    pockets overbalance the wells by 60% and 130% of their far smaller
    current. The benches' gmin hides that there, and the hold bench's
    first-order estimate puts vout's shift at 1.55 mV at tt and 1.48 mV at
-   ss_cold (3.94 and 2.00 mV before), and 0.67 mV at ff_hot.
+   ss_cold (3.94 and 2.00 mV before), and 0.67 mV at ff_hot. vout moves
+   down, and at the HD2 budget's slope that would take the worst samples
+   above 2% under a tone held for longer than the stacks' time constant at
+   27 C and 0 C, where no bench measures HD2. This stays open.
 
 Release stopped with a time step too small at 0 C
 -------------------------------------------------

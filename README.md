@@ -113,7 +113,7 @@ The currents behind each part are printed as {gate}_device_fa, {gate}_well_fa, {
 | vout's shift from the device junctions alone, largest gate | 0.21 mV | 0.18 mV | 0.005 mV |
 | vout's shift, all four gates | 1.55 mV | 1.48 mV | 0.67 mV |
 
-Before the pockets the estimate was 3.94, 2.00 and 15.16 mV, while the channel with the same wells moved vout's mean by at most 0.49 mV over 20 samples at ff_hot_low (leakage bench): at 70 C, where the lifts reach tens of millivolts and the units conduct more than their small-signal resistance says, the estimate overstates the shift many times. At 27 C and 0 C the lifts are a few millivolts, where the estimate's small-signal resistances hold, and there the pockets' overbalance leaves 1.5 mV, which the benches' gmin hides from the channel (section Simulation settings). On silicon this shift builds up only under a tone that lasts longer than the stacks' time constant, tens of seconds at 27 C and minutes at 0 C.
+Before the pockets the estimate was 3.94, 2.00 and 15.16 mV, while the channel with the same wells moved vout's mean by at most 0.49 mV over 20 samples at ff_hot_low (leakage bench): at 70 C, where the lifts reach tens of millivolts and the units conduct more than their small-signal resistance says, the estimate overstates the shift many times. At 27 C and 0 C the lifts are a few millivolts, where the estimate's small-signal resistances hold, and there the pockets' overbalance lowers vout by 1.5 mV (G_H's vout gate lifts more than its + gate), a shift that the benches' gmin hides from the channel (section Simulation settings). On silicon this shift builds up only under a tone that lasts longer than the stacks' time constant, tens of seconds at 27 C and minutes at 0 C.
 
 The long form is the sustain bench (`make hold`, outside CI): 0.5 Vpp at f0 from the release of a settle pulse, held for 300 periods, with vout's and vx's means and HD2 over windows of 10 periods in build/hold/sustain.csv and sustain.png. It runs with gmin at 1e-15 S at ff_hot, where the stacks conduct more than that, and at the benches' 1e-13 S at tt and ss_cold, where a lower gmin leaves the stacks' inner nodes undefined (doc/failures.rst). It carries no wells. Figures from `make hold` on 2026-12-24 (extracted core before the leakage pockets were drawn, no mismatch):
 
@@ -164,7 +164,7 @@ With no mismatch HD2 is 0.56%, 0.54%, 0.98% and 1.31% with the extracted core at
 
 **THD is out of reach by analysis.** The sinh damper makes third harmonic in proportion to the compression it gives, and the bandpass removes only a part of it. The ideal node equations give THD of at least 10.4% at every design point whose compression reaches 10 dB and whose step down settles within five periods. Three designs were run on transistors (doc/failures.rst, doc/attempts); the kept one gives 10.8% at ff_hot, 11.8% at tt and 12.2% at ss_cold with the extracted core. The row is locked as out of reach and stays printed as unmet.
 
-**HD2 is met at every corner over the samples.** In the held state HD2 follows vout's distance from the null of the sinh element's second harmonic, at about 0.5% to 0.9% a millivolt. The G_H trim puts vout within half a step of vref through one follower, the 25 pfet replicas put the null near vref, and the two-phase release keeps vout on its trim through a settle pulse, so HD2 also holds from the tenth period after a release (release_hd2_pct). Late in a tone sustained from the held state, with the wells' leakage and its pockets in the channel, HD2 reads at most 1.46%, 1.47%, 1.23% and 1.84% at tt, ss_cold, ff_hot and ff_hot_low over 20 samples, within 0.02 points of the same tone without the wells at 70 C (sustained_hd2_pct, section Sustained tone). At 27 C and 0 C, where the benches' gmin shunts the stacks, the hold bench's first-order estimate puts vout's shift on silicon under such a tone at 1.5 mV, from the pockets' overbalance. The datasheet gives the budget term by term (doc/datasheet.rst, section HD2 budget), and doc/failures.rst records the attempts.
+**HD2 is met at every corner over the samples in the held state, from the tenth period after a release, and late in a tone held for 0.1 s with the wells' leakage.** In the held state HD2 follows vout's distance from the null of the sinh element's second harmonic, at about 0.5% to 0.9% a millivolt. The G_H trim puts vout within half a step of vref through one follower, the 25 pfet replicas put the null near vref, and the two-phase release keeps vout on its trim through a settle pulse, so HD2 also holds from the tenth period after a release (release_hd2_pct). Late in a tone sustained from the held state, with the wells' leakage and its pockets in the channel, HD2 reads at most 1.46%, 1.47%, 1.23% and 1.84% at tt, ss_cold, ff_hot and ff_hot_low over 20 samples, within 0.02 points of the same tone without the wells at 70 C (sustained_hd2_pct, section Sustained tone). Under a 0.5 Vpp tone held for longer than the stacks' time constant, tens of seconds at 27 C and minutes at 0 C, no bench measures HD2: the benches' gmin shunts the stacks at those temperatures, and the leakage bench's tone lasts 0.1 s. There the hold bench's first-order estimate lowers vout by about 1.5 mV, from the pockets' overbalance (section Sustained tone). At the HD2 budget's slope of 0.63% and 0.81% a millivolt (tt, ss_cold) that takes the worst samples above 2%: 1.5 mV is about 1.0 and 1.2 points of HD2, on worst samples of 1.49% and 1.58%, and the samples whose held vout lies lowest, 1.9 and 1.6 mV below the null, would sit 3.5 and 3.0 mV below it, where the budget's fit gives 2.2% and 2.5%. That is an estimate, not a measurement. The datasheet gives the budget term by term (doc/datasheet.rst, section HD2 budget), and doc/failures.rst records the attempts.
 
 **What the phase margin covers.** The stability bench breaks the G_L follower loop at its vout input with vx held at AC ground. The loop crosses unity at 0.26 Hz at tt, 0.16 Hz at ss_cold and 4.8 Hz at ff_hot, below the band, where the gate stacks, the hold junctions and gmin set the gain, and its largest loop gain from 100 Hz to 10 kHz is -3.7, -4.8 and -3.7 dB. The margin therefore covers the follower's crossover below the band only; inside the band the follower loop stays below unity gain. The resonator's own loop is judged by the Q row and by the step bench.
 
