@@ -240,25 +240,25 @@ The project needs the `signoff` command, which is installed on the machine image
 - signoff/core.toml (kind analog) judges the drawn core alone: zero DRC errors, an LVS match against spice/core.spice, extraction of capacitance only, and compression with the extracted core in the channel at every corner (compression_core_db). Density rules and antenna rules are not run on the core. Its planted fault, tests/faults/gl_vx_coupling_four_units.patch, draws G_L's vx coupling group with 4 units instead of 5, and LVS must catch it.
 - signoff/sinh_bandpass.toml (kind models) runs every channel bench at the typical, slow and fast corners of process, supply and temperature, with fixed-seed mismatch samples where matching matters, with the extracted core in place of core.spice, and also at ff_hot_low (ff devices, low resistors and capacitors, 1.62 V, 70 C) for every row that lists no corners of its own and for the leakage bench's two rows, with the model bench at tt. Its planted faults are tests/faults/gl_inputs_swapped.patch, which swaps G_L's inputs in the layout script's wiring and must be caught by the Q row, and tests/faults/gl_vout_attenuator_1_104.patch, which builds G_L's vout attenuator 1:104 and must be caught by the compression row.
 
-On 2026-12-24 `.ci/run` on a clean clone, as root with an empty HOME, ended in SIGNOFF PASS for the core, with its fault caught, and in SIGNOFF OPEN for the channel, with both faults caught and one open row in signoff/pending: thd_pct, locked out of reach with its three attempts. `--release` was not run on this layout; the channel's release bars would stand on the same open row, which its lock records as out of reach.
+On 2026-12-25 `.ci/run` on a clean clone, as root with an empty HOME, ended in SIGNOFF PASS for the core, with its fault caught, and in SIGNOFF OPEN for the channel, with both faults caught and one open row in signoff/pending: thd_pct, locked out of reach with its three attempts. `--release` was not run on this layout; the channel's release bars would stand on the same open row, which its lock records as out of reach.
 
-`.ci/run` runs both configurations without `--release`, after the netlists, the layout and the tests. On the 8 cores of the machine that ran it the clean-clone run took 58 min 51 s (3531 s), of which the channel's spec stage took 3179 s and its faults 129 s, and the core's whole run about 220 s. The same run of the layout before the leakage bench and its pockets took 35 min 30 s on that machine (12 min 31 s on the machine of the run before it), so the leakage bench adds about 24 minutes. Each bench's run time at each corner in the run, taken from its run folders (median over its runs, and their sum; each run's time is its wall time while eight ran at once):
+`.ci/run` runs both configurations without `--release`, after the netlists, the layout and the tests. On the 8 cores of the machine that ran it the clean-clone run took 30 min 10 s (1810 s), of which the channel's spec stage took 1456 s and its faults 86 s, and the core's whole run about 120 s. A run on 2026-12-24 on the same machine, of the same circuits, benches and layout, took 58 min 51 s (3531 s), so the machine's speed alone moves the time by a factor of two between runs. Each bench's run time at each corner in the run of 2026-12-25, taken from its run folders (median over its runs, and their sum; each run's time is the span of its folder's file times while eight ran at once):
 
 | bench | runs at each corner | tt | ss_cold | ff_hot | ff_hot_low | sum over the corners |
 |---|---|---|---|---|---|---|
-| leakage | 20 samples | 136 s | 152 s | 153 s | 141 s | 11,695 s |
-| levels | 21 (nominal and 20 samples), 1 at ff_hot_low | 118 s | 94 s | 89 s | 134 s | 6,591 s |
-| trim | 60 (20 samples at 27, 0 and 70 C) | 25 s | 23 s | 26 s | | 4,509 s |
-| powerup | 1 | 229 s | 218 s | 223 s | 224 s | 895 s |
-| step | 1 | 147 s | 137 s | 155 s | 152 s | 591 s |
-| noise | 1 | 53 s | 28 s | 56 s | 59 s | 197 s |
-| ac | 1 | 45 s | 27 s | 48 s | 50 s | 170 s |
-| model | 1 (tt only) | 147 s | | | | 147 s |
-| supply | 1 (tt only) | 64 s | | | | 64 s |
-| stability | 1 | 1 s | 1 s | 1 s | 1 s | 5 s |
-| core's levels (signoff/core.toml) | 1 | 114 s | 122 s | 112 s | | 348 s |
+| leakage | 20 samples | 63 s | 67 s | 61 s | 61 s | 5,148 s |
+| levels | 21 (nominal and 20 samples), 1 at ff_hot_low | 51 s | 51 s | 44 s | 53 s | 3,090 s |
+| trim | 60 (20 samples at 27, 0 and 70 C) | 14 s | 12 s | 14 s | | 2,389 s |
+| powerup | 1 | 87 s | 83 s | 90 s | 84 s | 343 s |
+| step | 1 | 53 s | 50 s | 62 s | 63 s | 228 s |
+| noise | 1 | 22 s | 13 s | 20 s | 21 s | 77 s |
+| ac | 1 | 17 s | 10 s | 16 s | 18 s | 61 s |
+| model | 1 (tt only) | 64 s | | | | 64 s |
+| supply | 1 (tt only) | 24 s | | | | 24 s |
+| stability | 1 | 1 s | 1 s | 1 s | 1 s | 4 s |
+| core's levels (signoff/core.toml) | 1 | 44 s | 49 s | 52 s | | 145 s |
 
-The channel's runs add up to about 24,900 core-seconds. The leakage bench carries almost half of it, because each of its 80 runs holds two tones of at least 110 periods on the whole channel, which no shorter read can stand in for at 70 C. The trim program and the levels bench carry most of the rest: 180 trim runs and 64 levels runs, because the offset rows need each of 20 samples at three temperatures and three corners, and the HD2 rows 20 samples at each corner.
+The channel's runs add up to about 11,400 core-seconds. The leakage bench carries almost half of it, because each of its 80 runs holds two tones of at least 110 periods on the whole channel, which no shorter read can stand in for at 70 C. The trim program and the levels bench carry most of the rest: 180 trim runs and 64 levels runs, because the offset rows need each of 20 samples at three temperatures and three corners, and the HD2 rows 20 samples at each corner.
 
 ## Using it
 
